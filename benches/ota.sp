@@ -1,0 +1,71 @@
+* ---------------------------------------------------------------------------
+* ota.sp  Gain, supply current and PSRR of ota1
+* ---------------------------------------------------------------------------
+
+.param vcm    = 0.9
+.param ibias  = 2u
+.param cload  = 1.8p
+.param kcmfb  = 1000
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+
+Vdd    vdd   0    {vdd}
+Vss    vss   0    0
+Vcm    cm    0    {vcm}
+Ibias  vdd   ibias {ibias}
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+
+Xdut   inp inn outp outn cmfb ibias vdd vss  ota1
+Cloadp outp  vss  {cload}
+Cloadn outn  vss  {cload}
+
+* ideal continuous-time CMFB on the PMOS source gates
+Ecmfb  cmfb  0    vol='{vcm} + {kcmfb}*((v(outp)+v(outn))/2 - {vcm})'
+
+* DC loop closed through large inductors, open above a few mHz
+Lfbp   outp  inn  1G
+Lfbn   outn  inp  1G
+Cinp   inp   sp   1
+Cinn   inn   sn   1
+Vsp    sp    cm   dc 0 ac 0.5
+Vsn    sn    cm   dc 0 ac 0.5 180
+
+* ---------------------------------------------------------------------------
+* Measurements
+* ---------------------------------------------------------------------------
+
+.control
+op
+let idd_ua = -i(vdd)*1e6
+print idd_ua
+
+ac dec 10 1 10k
+let gain = db(v(outp,outn)/v(inp,inn))
+meas ac gain_db find gain at=1
+let adm = mag(v(outp,outn)/v(inp,inn))
+meas ac adm_1k find adm at=1k
+
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 10 1 10k
+let hsupply = mag(v(outp,outn))
+meas ac hsupply_1k find hsupply at=1k
+
+* a symmetric netlist has no supply-to-differential path, so the figure is capped at 120 dB
+let adm_keep = ac1.adm_1k
+let floor = adm_keep / 1e6
+let hcapped = hsupply_1k
+if hsupply_1k < floor
+  let hcapped = floor
+end
+let psrr_db = 20*log10(adm_keep / hcapped)
+print psrr_db
+.endc
+
+.end

@@ -1,0 +1,106 @@
+# ---------------------------------------------------------------------------
+# spice.py  Batch ngspice runs and their printed figures
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR  = re.compile(r"^\s*(?:Error|ERROR)\b|could not find a valid modelname|singular matrix|timestep too small",
+                    re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Deck header
+# ---------------------------------------------------------------------------
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise SpiceError(f"no kit library at {library}")
+    return library
+
+
+# one section of the combined library, includes made absolute
+def library_section(process):
+    library = kit_library()
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+            continue
+        if inside and words[:1] == [".endl"]:
+            return lines
+        if inside and words[:1] == [".include"]:
+            lines.append(f".include {library.parent / words[1]}")
+        elif inside and line.strip() and not line.startswith("*"):
+            lines.append(line)
+    raise SpiceError(f"the kit library has no complete section {process}")
+
+
+# The section is written out in full because ngspice's .lib reads the
+# library file once more for every section it scans, several times slower.
+def header(process="tt", temp=27.0, vdd=1.8):
+    return "\n".join([f"* {process} {temp} C {vdd} V"] + library_section(process) + [
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        ".option seed=1",
+    ]) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def parse_figures(text):
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SpiceError("ngspice reported: " + "; ".join(errors[:3]))
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def kit_spinit():
+    spinit = kit_library().parents[1] / "ngspice" / "spinit"
+    if not spinit.is_file():
+        raise SpiceError(f"no kit spinit at {spinit}")
+    return spinit
+
+
+def run_deck(deck_text, folder, name="run", expect=()):
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # the kit's spinit sets the hsa mode that reads w as the total over nf
+    shutil.copyfile(kit_spinit(), folder / ".spiceinit")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode}, see {folder / (name + '.out')}")
+    figures = parse_figures(output)
+    missing = [figure for figure in expect if figure not in figures]
+    if missing:
+        raise SpiceError(f"ngspice printed no {', '.join(missing)}, see {folder / (name + '.out')}")
+    return figures

@@ -1,0 +1,43 @@
+# clamp-sizer
+
+## 1. Purpose
+
+clamp-sizer sizes, draws and signs off the switched-capacitor integrators of a discrete-time zoom ADC on SKY130, with 1.8 V devices and cap_mim_m3_1 capacitors. The first block is the first integrator, integrator1, with its OTA, switches, sampling and integrating capacitors and correlated double sampling. Its specification and corners are the locked limits in signoff/integrator1.limits.toml, which the project copies and never edits.
+
+The first cell built is ota1, the current-starved telescopic cascode OTA of the first integrator. A Python generator writes its netlist with Hdl21 and sky130-hdl21, and a second generator writes a Magic Tcl script that draws its layout from Magic's sky130 device generators.
+
+## 2. Set-up
+
+Two commands are used. Both run from the project's root on a machine with the SKY130 kit under PDK_ROOT.
+
+| command | what it does |
+|---|---|
+| `make` | creates the venv .venv with Hdl21 7.0.0, sky130-hdl21 7.0.0 and the other packages of pyproject.toml, and builds the netlist and layout of ota1 into build/ |
+| `make test` | runs pytest, then `signoff run signoff/integrator1.toml` whole, and prints signoff/pending |
+
+`make test` fails when pytest fails or when the last line of `signoff run` is SIGNOFF FAIL or SIGNOFF ERROR. CI runs .ci/run, which installs what the project uses and calls `make test`.
+
+## 3. Tools the project needs
+
+The project needs the tools listed below on PATH.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off of DRC, LVS, extraction and every row of the specification |
+| ngspice 45 | benches and tests |
+| Magic 8.3 | layout from the sky130 device generators, GDS output |
+| netgen, KLayout | called by `signoff` for LVS and DRC |
+
+`signoff` judges what the project has built and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, so the block is not signed off while that list holds a row.
+
+## 4. Layout of the repository
+
+The folders are listed below.
+
+| folder | contents |
+|---|---|
+| clamp_sizer/ | the package: first-cut OTA sizes, generators, layout writers, layout checks, command line |
+| benches/ | ngspice decks used by `signoff` |
+| signoff/ | sign-off configuration, the copied limits, the pending list |
+| tests/ | pytest, with cases/ for own inputs, fixtures/ for files from elsewhere, faults/ for planted-fault patches |
+| doc/ | design review table and datasheets |
