@@ -31,6 +31,7 @@ $(VENV)/installed: pyproject.toml
 
 build: $(VENV)/installed
 	$(PYTHON) -m clamp_sizer.cli build --build $(BUILD)
+	$(PYTHON) -m clamp_sizer.checks.guard_ring $(BUILD)/gds/ota1.gds
 
 netlist: $(VENV)/installed
 	$(PYTHON) -m clamp_sizer.cli build --build $(BUILD) --netlist-only

@@ -113,13 +113,13 @@ def gain_estimate_db(g=GAIN):
 # First cut
 # ---------------------------------------------------------------------------
 
-def first_cut():
-    settling = settling_gm_us()
-    side_current_ua = settling["gm_us"] / SETTLING["gm_over_id_hot"]
+def first_cut(settling_inputs=SETTLING, gain_inputs=GAIN):
+    settling = settling_gm_us(settling_inputs)
+    side_current_ua = settling["gm_us"] / settling_inputs["gm_over_id_hot"]
     tail_fingers = math.ceil(2.0 * side_current_ua / IBIAS_UA)
 
-    gain_db = gain_estimate_db()
-    if gain_db - GAIN["corner_loss_db"] < GAIN["target_db"] + GAIN["margin_db"]:
+    gain_db = gain_estimate_db(gain_inputs)
+    if gain_db - gain_inputs["corner_loss_db"] < gain_inputs["target_db"] + gain_inputs["margin_db"]:
         raise ValueError(f"first-cut gain {gain_db:.1f} dB misses the target with its margin")
 
     n, p = NFET, PFET

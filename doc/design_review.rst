@@ -1,0 +1,174 @@
+Design review table of clamp-sizer
+==================================
+
+1. Scope
+--------
+
+This table answers every finding of the design review of the clamp-sizer plan and every case of the second review that held for the plan. Each row names the case that fails, its severity, the fix in the project or the reason for none, and the test or sign-off run that covers it. A row that no built part covers yet is marked open, with the part that will cover it.
+
+The figures quoted here come from the runs named in each row. Sign-off figures are from `signoff run signoff/integrator1.toml` on the extracted layout of ota1, as recorded in section 5.
+
+2. Serious findings
+-------------------
+
+The serious findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - The offset budget leaves out the charge-injection mismatch of the CDS feedback switch and the Cint switch, which open on nodes holding integrated charge. A minimum lvt gate into 2.1 pF gives about 138 µV at 3σ on a 0.69 pF Cs, against 50 µV.
+     - serious
+     - The offset budget adds that mismatch to (Voff/A)², and Cs is the larger of the noise and offset needs.
+     - open: the offset budget of the sizer, its test against a tt_mm injection run, and the offset_mc row of integrator1
+   * - R2
+     - Noise sized at nominal capacitance misses 8 µV at ff_hot with low MiM, and the OTA's sampled white noise does not fall with gm.
+     - serious
+     - Both noise terms carry the (1 + Cp/Cs)² noise gain at every corner with the kit's capacitor corners, and Cs is solved for 8 µV less a stated margin. The OTA's gm is set by settling alone.
+     - open: the noise budget of the sizer and the noise and noise_mc rows of integrator1
+   * - R3
+     - The settling time constant was taken as 23.7 ns and gm/ID as 20 at 125 °C, which leaves 0.65 % error at ss_hot with high MiM.
+     - serious
+     - The first-cut sizes of ota1 use τ = 160 ns / ln 2000 = 21.05 ns, the load at high MiM (factor 1.127) and gm/ID = 16 at 125 °C, with a 1.15 gm margin. This asks 166.9 µS and gives 11 tail units of 2 µA. The schematic has 181.5 µS per input device at ss_hot.
+     - pytest test_settling_gm_against_hand_values and test_predicted_gm_against_simulation_at_ss_hot; open: the settling and settling_mc rows of integrator1
+   * - R4
+     - The noise estimate scatters as √(2/N) over 47 judged runs, and the noise bench alone overruns the CI time.
+     - serious
+     - The record length is set from the noise margin, and each bench's cost is kept in a run-time table measured on the extracted netlist.
+     - the ota bench's cost in section 5; open: the noise bench and its record length
+   * - R5
+     - Halving the input-pair W at fixed current changes gm/ID by about 1 dB and ro not at all, so a design with margin still meets 55 dB.
+     - serious
+     - The fault halved_input_width is a [[fault]] entry. It survives on ota1, and its pending row gives the gain with and without it. The design is not weakened to catch it.
+     - the halved_input_width fault of `signoff run`, listed as a miss in signoff/pending
+   * - R6
+     - A symmetric integrator without mismatch reads zero offset with or without CDS, so swapped CDS phases pass the offset rows.
+     - serious
+     - The offset bench applies a known residue of about 100 µV and prints the drift-derived input less that residue.
+     - open: the offset bench and the swapped_cds_phases fault
+   * - R7
+     - A single-pole Verilog-A model cannot follow the transistor step within 10 %, and a τ fitted to the compared step passes by construction.
+     - serious
+     - The model is a tanh transconductor with the OTA's tail current and gm, with parameters from the extracted tt operating point and small-signal runs.
+     - open: the Verilog-A view and the model_settling row
+
+3. Minor findings
+-----------------
+
+The minor findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - M1
+     - The ota1 benches had no common-mode loop, so a few percent of current mismatch moves the output common mode by 0.2 V.
+     - minor
+     - ota1 brings out its cmfb pin, and the ota bench drives it from an ideal continuous-time CMFB of gain 1000 about vcm.
+     - the ota bench in every `signoff run`, and pytest test_gain_matches_dc_transfer_slope
+   * - M2
+     - A settle bench that starts from zero state reads zero error for a railed output.
+     - minor
+     - The settle bench preloads the largest state with the adverse sign and checks the settled step against Cs/Cint times the residue.
+     - open: the settle bench
+   * - M3
+     - The ratio figure includes the finite-gain error of 0.28 % at 55 dB.
+     - minor
+     - The finite-gain term is removed with the gain measured in the same run.
+     - open: the ratio bench
+   * - M4
+     - The PSRR of a symmetric nominal netlist is infinite, and its logarithm fails.
+     - minor
+     - The ota bench caps psrr_db at 120 dB, and psrr_mc carries the judgement.
+     - pytest test_psrr_of_symmetric_netlist_is_capped and test_psrr_of_unbalanced_loads_is_finite
+   * - M5
+     - The zoom references leave the DAC span at the end codes.
+     - minor
+     - The input range is (2^N - 2M) LSB.
+     - open: the zoom quantities of the sizer and their tests
+   * - M6
+     - A static operating point in the φ2 configuration has no DC feedback, and a mismatch sample saturates the output.
+     - minor
+     - Operating points come from a settled transient or from loops closed with noiseless inductors and an ideal CMFB.
+     - open: the noise bench
+   * - M7
+     - The gm/ID table key misses files that the combined library reads.
+     - minor
+     - The key hashes every file the deck reads, the sweep and the ngspice version.
+     - open: the gm/ID tables of the sizer
+   * - M8
+     - A negative figure under a lone maximum was expected to fail.
+     - minor
+     - Settling and model errors are printed as magnitudes. The ota bench prints no figure under a lone maximum that can go negative.
+     - open: the settle and vamodel benches
+
+4. Findings from probes and from the second review
+--------------------------------------------------
+
+The findings of the probes made while planning, and the cases of the second review that held for the plan, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - P1
+     - A tied-gate complementary inverter at 1 µA needs 1.73 V at ss and -40 °C before any cascode.
+     - serious
+     - ota1 is an NMOS-input telescopic cascode with an NMOS tail and PMOS current sources.
+     - the gain and supply_current rows of ota1 at ss_cold in `signoff run`
+   * - P2
+     - A regular-Vt transmission gate has 123 kOhm at mid-rail at ss, 1.62 V and -40 °C.
+     - serious
+     - Switches near vcm or the input range use lvt devices.
+     - open: the switches of integrator1
+   * - P3
+     - trnoise does not repeat under a fixed seed.
+     - minor
+     - The gated noise bench builds its sources with trrandom.
+     - open: the noise bench and the trnoise sizing test
+   * - S1
+     - The next stage's input switch opens on p2d onto the floating right plates of Cint and leaves its channel charge there as integrated error, about 160 µV at 3σ for a switch of ten minimum gate areas.
+     - serious
+     - outp and outn come from the OTA side of the Cint switches, and the offset bench carries the next stage's clocked switches.
+     - open: the ports of integrator1 and the offset_mc row
+   * - S2
+     - A minimum lvt gate has 27.3 kOhm at 0.9 V at ss_cold, a time constant of 54.6 ns on 2 pF, and widening it raises the injection mismatch and with it Cs and the OTA current.
+     - serious
+     - Switch resistance at ss_cold and injection mismatch are solved together before Cs is fixed, with boosted-gate lvt NMOS switches where current or area then fails.
+     - pytest test_minimum_lvt_gate_at_ss_cold for the figure; open: the switch sizing and the settling row of integrator1
+   * - S3
+     - A settling error divided by the settled output instead of the step passes 0.12 % of the step as 0.049 %.
+     - serious
+     - error_pct is divided by the settled step without the stored state.
+     - open: the settle bench and the settling row
+   * - S4
+     - White trrandom sources and a division by OSR leave out 1/f noise, so a flicker-heavy OTA prints the same vn_uv.
+     - serious
+     - The flicker density from .noise, shaped and folded by CDS, is added to vn_uv and tested on a flicker-dominated case.
+     - open: the noise bench and the noise row
+   * - S5
+     - An output difference at 200 ns in percent of the step passes a model with half the gm and a model that settles at once.
+     - serious
+     - settle_diff_pct compares the two settling errors, each against its own settled step.
+     - open: the vamodel bench and the model_settling row
+
+5. Sign-off figures
+-------------------
+
+This section is filled from the first whole `signoff run` on the extracted ota1.
