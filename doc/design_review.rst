@@ -171,4 +171,35 @@ The findings of the probes made while planning, and the cases of the second revi
 5. Sign-off figures
 -------------------
 
-This section is filled from the first whole `signoff run` on the extracted ota1.
+The figures below come from the whole `signoff run signoff/integrator1.toml` of 2026-12-20 on the extracted ota1, whose verdict was SIGNOFF OPEN. Each row of ota1 was measured at the seven corners and over the 40-sample Monte Carlo at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - row
+     - limit
+     - worst figure
+   * - gain
+     - at least 55 dB
+     - 69.67 dB at ss_hot, 7 values from 69.67 to 72.62
+   * - gain_mc
+     - at least 55 dB
+     - 68.58 dB at tt sample 10, 40 values from 68.58 to 72.47
+   * - supply_current
+     - at most 60 µA
+     - 29.19 µA at ff_hot, 7 values from 27.40 to 29.19
+   * - supply_current_mc
+     - at most 60 µA
+     - 30.27 µA at tt sample 22, 40 values from 26.15 to 30.27
+   * - psrr (stretch)
+     - at least 60 dB
+     - 120 dB, the bench's cap, at every corner
+   * - psrr_mc (stretch)
+     - at least 60 dB
+     - 80.13 dB at tt sample 35
+   * - halved_input_width fault
+     - must fail gain
+     - survives, 69.68 dB at ss_hot with the fault
+
+The ota bench took 1.0 to 1.1 s of CPU for one run on the extracted netlist, in three runs of its tt deck from that sign-off, so its 47 runs need about 52 s of CPU.
