@@ -45,7 +45,7 @@ pytest: build
 
 # signoff exits 0 on SIGNOFF OPEN, so the verdict line is read as well
 signoff: build
-	status=0; time signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff-run.txt || status=$$?; \
+	@status=0; time signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff-run.txt || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	verdict=$$(grep -v "^[[:space:]]*$$" $(BUILD)/signoff-run.txt | tail -n 1); \
 	case "$$verdict" in \
