@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -49,14 +50,56 @@ def library_section(process):
     raise SpiceError(f"the kit library has no complete section {process}")
 
 
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def corner_section(process, res="nom", cap="nom", mismatch=False):
+    for skew in (res, cap):
+        if skew not in RESCAP:
+            raise SpiceError(f"unknown res or cap corner {skew}")
+    if (res == "nom") != (cap == "nom"):
+        raise SpiceError(f"res {res} and cap {cap} must both be nominal or both skewed")
+    section = library_section(f"{process}_mm" if mismatch else process)
+    lines = []
+    for line in section:
+        line = line.replace("parameters_res_nom", f"parameters_res_{res}")
+        line = line.replace("parameters_cap_nom", f"parameters_cap_{cap}")
+        line = line.replace("res_typical__cap_typical", f"res_{RESCAP[res]}__cap_{RESCAP[cap]}")
+        lines.append(line)
+    return lines
+
+
 # The section is written out in full because ngspice's .lib reads the
 # library file once more for every section it scans, several times slower.
-def header(process="tt", temp=27.0, vdd=1.8):
-    return "\n".join([f"* {process} {temp} C {vdd} V"] + library_section(process) + [
+def header(process="tt", temp=27.0, vdd=1.8, res="nom", cap="nom", mismatch=False, seed=1):
+    return "\n".join([f"* {process} {temp} C {vdd} V res {res} cap {cap}"]
+                     + corner_section(process, res, cap, mismatch) + [
         f".temp {temp}",
         f".param vdd={vdd}",
-        ".option seed=1",
+        f".option seed={seed}",
     ]) + "\n"
+
+
+def corner_header(corner, mismatch=False, seed=1):
+    return header(corner["process"], corner["temp"], corner["vdd"],
+                  corner.get("res", "nom"), corner.get("cap", "nom"), mismatch, seed)
+
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+def limits_corners(path):
+    with open(path, "rb") as stream:
+        limits = tomllib.load(stream)
+    corners = limits.get("corner")
+    if not corners:
+        raise SpiceError(f"{path} defines no [[corner]]")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise SpiceError(f"corner {corner.get('name', '?')} of {path} has no {key}")
+    return {corner["name"]: corner for corner in corners}
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# test_spice.py  Corner headers and figure parsing
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from clamp_sizer.spice import SpiceError, corner_header, header, limits_corners, parse_figures
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
+
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+def test_limits_give_seven_corners():
+    corners = limits_corners(LIMITS)
+    assert list(corners) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs"]
+
+
+def test_skewed_corner_reads_skewed_capacitors():
+    text = corner_header(limits_corners(LIMITS)["ss_hot"])
+    assert "parameters_fet_ss.spice" in text
+    assert "parameters_cap_high.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert "parameters_cap_nom" not in text
+    assert ".temp 125" in text and ".param vdd=1.62" in text
+
+
+def test_mismatch_switch_follows_request():
+    assert ".param MC_MM_SWITCH=1" in header("tt", mismatch=True)
+    assert ".param MC_MM_SWITCH=0" in header("tt")
+
+
+def test_half_skewed_corner_fails():
+    with pytest.raises(SpiceError):
+        header("ss", res="high", cap="nom")
+
+
+def test_unknown_process_fails():
+    with pytest.raises(SpiceError):
+        header("nokit")
+
+
+def test_corner_without_process_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(SpiceError, match="process"):
+        limits_corners(limits)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        limits_corners(tmp_path / "absent.toml")
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def test_figures_are_read():
+    assert parse_figures("gain_db = 6.9e+01\nnoise\n x = 2\n") == {"gain_db": 69.0, "x": 2.0}
+
+
+def test_error_line_fails():
+    with pytest.raises(SpiceError):
+        parse_figures("gain_db = 69\nError: no such vector gm\n")
