@@ -147,3 +147,64 @@ def run_deck(deck_text, folder, name="run", expect=()):
     if missing:
         raise SpiceError(f"ngspice printed no {', '.join(missing)}, see {folder / (name + '.out')}")
     return figures
+
+
+# ---------------------------------------------------------------------------
+# Files read by a deck
+# ---------------------------------------------------------------------------
+
+DIRECTIVE = re.compile(r"^[ \t]*\.(?:inc\w*|lib|endl)\b.*$", re.IGNORECASE | re.MULTILINE)
+
+
+# ngspice tries a relative name in its working folder first and then in the
+# folder of the including file. A .lib with a section reads that section only.
+def deck_files(deck_text, folder):
+    folder = Path(folder).resolve()
+    files, scanned = {}, set()
+
+    def resolve(name, directory):
+        path = Path(name.strip("\"'")).expanduser()
+        candidates = [path] if path.is_absolute() else [folder / path, directory / path]
+        for candidate in candidates:
+            if candidate.is_file():
+                return candidate.resolve()
+        raise SpiceError(f"the deck reads {name}, found neither in {folder} nor in {directory}")
+
+    def scan(text, directory, section, source):
+        inside, skipping = section is None, False
+        for match in DIRECTIVE.finditer(text):
+            words   = match.group(0).split()
+            keyword = words[0].lower()
+
+            # section bounds
+            if keyword == ".lib" and len(words) == 2:
+                if section is None:
+                    skipping = True
+                elif not inside and words[1].lower() == section.lower():
+                    inside = True
+                continue
+            if keyword == ".endl":
+                if section is not None and inside:
+                    return
+                skipping = False
+                continue
+            if skipping or not inside:
+                continue
+
+            # nested files
+            if keyword.startswith(".inc") and len(words) >= 2:
+                read(resolve(words[1], directory), None)
+            elif keyword == ".lib" and len(words) >= 3:
+                read(resolve(words[1], directory), words[2])
+        if section is not None:
+            raise SpiceError(f"{source} has no complete section {section}")
+
+    def read(path, section):
+        if (path, section) in scanned:
+            return
+        scanned.add((path, section))
+        files[path] = None
+        scan(path.read_text(errors="replace"), path.parent, section, path)
+
+    scan(deck_text, folder, None, "the deck")
+    return list(files)
