@@ -9,6 +9,7 @@ BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/integrator1.toml
+SPEC        := specs/integrator1.toml
 BUILD       := build
 
 .PHONY: all build netlist test pytest signoff clean
@@ -30,11 +31,13 @@ $(VENV)/installed: pyproject.toml
 # ---------------------------------------------------------------------------
 
 build: $(VENV)/installed
-	$(PYTHON) -m clamp_sizer.cli build --build $(BUILD)
+	$(PYTHON) -m clamp_sizer.cli size $(SPEC) --build $(BUILD)
+	$(PYTHON) -m clamp_sizer.cli build --design $(BUILD)/design/integrator1.toml --build $(BUILD)
 	$(PYTHON) -m clamp_sizer.checks.guard_ring $(BUILD)/gds/ota1.gds
 
 netlist: $(VENV)/installed
-	$(PYTHON) -m clamp_sizer.cli build --build $(BUILD) --netlist-only
+	$(PYTHON) -m clamp_sizer.cli size $(SPEC) --build $(BUILD)
+	$(PYTHON) -m clamp_sizer.cli build --design $(BUILD)/design/integrator1.toml --build $(BUILD) --netlist-only
 
 # ---------------------------------------------------------------------------
 # Test and sign-off

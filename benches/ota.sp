@@ -25,7 +25,7 @@ Cloadp outp  vss  {cload}
 Cloadn outn  vss  {cload}
 
 * ideal continuous-time CMFB on the PMOS source gates
-Ecmfb  cmfb  0    vol='{vcm} + {kcmfb}*((v(outp)+v(outn))/2 - {vcm})'
+Ecmfb  cmfb  0    vol='max(0, min({vdd}, {vcm} + {kcmfb}*((v(outp)+v(outn))/2 - {vcm})))'
 
 * DC loop closed through large inductors, open above a few mHz
 Lfbp   outp  inn  1G

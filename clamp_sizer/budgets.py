@@ -13,7 +13,6 @@ from pathlib import Path
 from scipy.constants import epsilon_0, k as BOLTZMANN
 
 from clamp_sizer.mim import CAP_CORNERS, corner_cap, unit_capacitances
-from clamp_sizer.ota import first_cut
 from clamp_sizer.spice import corner_header, kit_library, limits_corners, run_deck
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
@@ -351,9 +350,9 @@ def pair_offset(pair_area):
     return SIGMAS * math.sqrt(2.0) * threshold_matching("nfet_01v8") / math.sqrt(area)
 
 
-def first_cut_pair_area():
-    device = first_cut().device("min_p")
-    return device.w * device.l * 1e-12
+# W L of one input device before the OTA is sized, 20 um by 0.5 um. The
+# sizer solves Cs again with the sized pair.
+INITIAL_PAIR_AREA = 10e-12
 
 
 def minimum_gain(limits=LIMITS):
@@ -528,7 +527,7 @@ def size_cs(spec, limits=LIMITS, pair_area=None, gate=MINIMUM_GATE, folder=None)
     typical = named_corner(corners, MISMATCH_CORNER)
     unit_tt = units[corner_cap(typical)]
     sigma   = gate_charge_sigma(gate)
-    pair    = pair_offset(first_cut_pair_area() if pair_area is None else pair_area)
+    pair    = pair_offset(INITIAL_PAIR_AREA if pair_area is None else pair_area)
     gain    = minimum_gain(limits)
     offset_count = offset_units(spec, unit_tt, sigma, pair, gain)
 

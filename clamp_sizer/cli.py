@@ -6,20 +6,40 @@ import argparse
 import sys
 from pathlib import Path
 
-from clamp_sizer.generators.ota1 import write_netlist
-from clamp_sizer.ota import first_cut
+from clamp_sizer.budgets import BudgetError
+from clamp_sizer.gmid import OutOfRange, TableError
+from clamp_sizer.mim import MimError
+from clamp_sizer.ota import SizingError
+from clamp_sizer.spec import SpecError
+from clamp_sizer.spice import SpiceError
+
+LIMITS = "signoff/integrator1.limits.toml"
+ERRORS = (SpecError, SizingError, BudgetError, MimError, TableError, OutOfRange, SpiceError,
+          FileNotFoundError)
+
+
+def size(args):
+    from clamp_sizer.design import size_design, sizing_table, write_design
+    build = Path(args.build)
+    target = build / "design" / f"{Path(args.spec).stem}.toml"
+    target.unlink(missing_ok=True)
+    design = size_design(args.spec, args.limits, build / "gmid", workers=args.workers)
+    print(sizing_table(design))
+    print(f"wrote {write_design(design, args.spec, target)}")
+    return 0
 
 
 def build(args):
+    from clamp_sizer.design import read_design
+    from clamp_sizer.generators.ota1 import write_netlist
     build_dir = Path(args.build)
-    sizes = first_cut()
+    sizes = read_design(args.design)
     netlist = build_dir / "netlist" / "ota1.spice"
     write_netlist(sizes, netlist)
     print(f"wrote {netlist}")
     if not args.netlist_only:
         from clamp_sizer.layout.ota1 import build_layout
-        gds = build_layout(sizes, build_dir)
-        print(f"wrote {gds}")
+        print(f"wrote {build_layout(sizes, build_dir)}")
     return 0
 
 
@@ -27,13 +47,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="clamp-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    size_parser = commands.add_parser("size", help="size the integrator from a specification file")
+    size_parser.add_argument("spec", help="specification file, e.g. specs/integrator1.toml")
+    size_parser.add_argument("--limits", default=LIMITS, help="locked limits with the corners")
+    size_parser.add_argument("--build", default="build", help="build folder")
+    size_parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
+    size_parser.set_defaults(run=size)
+
     build_parser = commands.add_parser("build", help="write the netlist and layout of ota1")
+    build_parser.add_argument("--design", default="build/design/integrator1.toml")
     build_parser.add_argument("--build", default="build", help="build folder")
     build_parser.add_argument("--netlist-only", action="store_true")
     build_parser.set_defaults(run=build)
 
     args = parser.parse_args(argv)
-    return args.run(args)
+    try:
+        return args.run(args)
+    except ERRORS as error:
+        print(f"clamp-sizer: error: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ class OutOfRange(ValueError):
 # Sweep definition
 # ---------------------------------------------------------------------------
 
-REGULAR_LENGTHS = [0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+REGULAR_LENGTHS = [0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0]
 LVT_LENGTHS     = [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
 
 # Voltages reach 2.0 V to cover the 1.98 V supply of the ff corners. VDS

@@ -90,8 +90,11 @@ def corner_header(corner, mismatch=False, seed=1):
 # ---------------------------------------------------------------------------
 
 def limits_corners(path):
-    with open(path, "rb") as stream:
-        limits = tomllib.load(stream)
+    try:
+        with open(path, "rb") as stream:
+            limits = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path} is not readable TOML: {error}") from error
     corners = limits.get("corner")
     if not corners:
         raise SpiceError(f"{path} defines no [[corner]]")

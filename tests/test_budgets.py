@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 from scipy.constants import k as BOLTZMANN
 
-from clamp_sizer.budgets import (MINIMUM_GATE, BudgetError, Gate, cint_units, first_cut_pair_area,
+from clamp_sizer.budgets import (MINIMUM_GATE, BudgetError, Gate, cint_units, INITIAL_PAIR_AREA,
                                  gate_charge_sigma, minimum_gain, noise_at, noise_corners,
                                  noise_units, offset_at, offset_units, ota_noise, pair_offset,
                                  size_cs, switch_noise, worst_noise)
@@ -31,7 +31,7 @@ def units():
 
 
 def offset_inputs(units):
-    return units["nom"], gate_charge_sigma(), pair_offset(first_cut_pair_area()), minimum_gain(LIMITS)
+    return units["nom"], gate_charge_sigma(), pair_offset(INITIAL_PAIR_AREA), minimum_gain(LIMITS)
 
 
 def with_noise_target(target):
@@ -118,7 +118,6 @@ def test_cint_rounds_to_the_nearest_unit():
 # The kit's sw_mm_vth0 of nfet_01v8 is 3.356 mV um for one device, so a pair
 # of 10 um^2 devices has 3 sqrt(2) 3.356 / sqrt(10) = 4.503 mV at 3 sigma.
 def test_pair_offset_against_hand_value():
-    assert first_cut_pair_area() == pytest.approx(10e-12)
     assert pair_offset(10e-12) == pytest.approx(3 * math.sqrt(2) * 3.356e-3 / math.sqrt(10), rel=1e-9)
 
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_ota_bench.py  ota bench figures against a second simulation
+# test_ota_bench.py  ota bench against the sizer and a second simulation
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -7,57 +7,98 @@ from pathlib import Path
 import pytest
 
 from clamp_sizer.generators.ota1 import write_netlist
-from clamp_sizer.ota import first_cut
 from clamp_sizer.spice import SpiceError, header, parse_figures, run_deck
 
 ROOT  = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota.sp"
 CASES = ROOT / "tests" / "cases"
 
+GM_PROBE = """
+.control
+op
+let gm_input_us = @m.xdut.xmin_p.msky130_fd_pr__nfet_01v8[gm]*1e6
+let cm_error_mv = abs((v(outp) + v(outn))/2 - 0.9)*1e3
+print gm_input_us cm_error_mv
+.endc
+.end
+"""
 
-def bench_deck(folder, sizes, body):
+
+def bench_deck(folder, sizes, body, process="tt", temp=27, vdd=1.8):
     write_netlist(sizes, folder / "ota1.spice")
-    return header("tt", 27, 1.8) + ".include ota1.spice\n" + body
+    return header(process, temp, vdd) + ".include ota1.spice\n" + body
+
+
+def gm_deck(folder, sizes, **corner):
+    bench = BENCH.read_text()
+    return bench_deck(folder, sizes, bench[:bench.index(".control")] + GM_PROBE, **corner)
 
 
 # ---------------------------------------------------------------------------
-# DC gain
+# DC gain against a DC transfer sweep
 # ---------------------------------------------------------------------------
 
-def test_gain_matches_dc_transfer_slope(tmp_path):
-    sizes = first_cut()
-    bench = run_deck(bench_deck(tmp_path, sizes, BENCH.read_text()), tmp_path, "bench",
+def test_gain_matches_dc_transfer_slope(tmp_path, design):
+    bench = run_deck(bench_deck(tmp_path, design.ota, BENCH.read_text()), tmp_path, "bench",
                      expect=("gain_db", "idd_ua", "psrr_db"))
-    sweep = run_deck(bench_deck(tmp_path, sizes, (CASES / "ota_dc_transfer.sp").read_text()),
+    sweep = run_deck(bench_deck(tmp_path, design.ota, (CASES / "ota_dc_transfer.sp").read_text()),
                      tmp_path, "sweep", expect=("dc_gain_db",))
     assert abs(bench["gain_db"] - sweep["dc_gain_db"]) < 1.0
 
 
 # ---------------------------------------------------------------------------
-# Supply current
+# Sizer predictions against the bench
 # ---------------------------------------------------------------------------
 
-def test_supply_current_counts_bias_and_tail(tmp_path):
-    sizes = first_cut()
-    bench = run_deck(bench_deck(tmp_path, sizes, BENCH.read_text()), tmp_path, "bench",
-                     expect=("idd_ua",))
-    tail_ua = sizes.ibias_ua * sizes.device("mtail").nf
-    branches_ua = 4 * sizes.ibias_ua
-    assert 0.8 * (tail_ua + branches_ua) < bench["idd_ua"] < 1.25 * (tail_ua + branches_ua)
+def test_predictions_at_tt_against_the_bench(tmp_path, design):
+    predicted = design.ota.notes["predictions"]["tt"]
+    bench = run_deck(bench_deck(tmp_path, design.ota, BENCH.read_text()), tmp_path, "bench",
+                     expect=("gain_db", "idd_ua"))
+    op = run_deck(gm_deck(tmp_path, design.ota), tmp_path, "gm", expect=("gm_input_us",))
+    assert op["gm_input_us"] == pytest.approx(predicted["gm_us"], rel=0.15)
+    assert bench["gain_db"] == pytest.approx(predicted["gain_db"], abs=2.0)
+    assert bench["idd_ua"] == pytest.approx(design.ota.notes["supply_ua"], rel=0.15)
+
+
+def test_settling_corner_gm_against_the_bench(tmp_path, design):
+    predicted = design.ota.notes["predictions"]["ss_hot"]
+    op = run_deck(gm_deck(tmp_path, design.ota, process="ss", temp=125, vdd=1.62), tmp_path, "gm",
+                  expect=("gm_input_us", "cm_error_mv"))
+    assert op["cm_error_mv"] < 5.0
+    assert op["gm_input_us"] == pytest.approx(predicted["gm_us"], rel=0.15)
+
+
+def test_halved_width_gain_against_the_bench(tmp_path, design):
+    pair = design.ota.device("min_p")
+    halved = design.ota.with_device("min_p", w=pair.w / 2).with_device("min_n", w=pair.w / 2)
+    bench = run_deck(bench_deck(tmp_path, halved, BENCH.read_text()), tmp_path, "bench", expect=("gain_db",))
+    assert bench["gain_db"] == pytest.approx(design.ota.notes["predictions"]["tt"]["half_width_gain_db"], abs=2.0)
+
+
+def test_halved_tail_gm_against_the_bench(tmp_path, design):
+    tail = design.ota.device("mtail")
+    halved = design.ota.with_device("mtail", w=tail.w / 2, nf=tail.nf // 2 or 1)
+    op = run_deck(gm_deck(tmp_path, halved, process="ss", temp=125, vdd=1.62), tmp_path, "gm",
+                  expect=("gm_input_us",))
+    hot = design.ota.notes["predictions"]["ss_hot"]
+    predicted = hot["half_tail_gm_us"] * (tail.nf // 2) / (tail.nf / 2)
+    assert op["gm_input_us"] < 0.8 * hot["gm_us"]
+    assert op["gm_input_us"] == pytest.approx(predicted, rel=0.15)
 
 
 # ---------------------------------------------------------------------------
-# PSRR cap
+# Supply current and PSRR cap
 # ---------------------------------------------------------------------------
 
-def test_psrr_of_symmetric_netlist_is_capped(tmp_path):
-    bench = run_deck(bench_deck(tmp_path, first_cut(), BENCH.read_text()), tmp_path, "bench",
+def test_psrr_of_symmetric_netlist_is_capped(tmp_path, design):
+    bench = run_deck(bench_deck(tmp_path, design.ota, BENCH.read_text()), tmp_path, "bench",
                      expect=("psrr_db",))
     assert bench["psrr_db"] == pytest.approx(120.0, abs=0.01)
 
 
-def test_psrr_of_unbalanced_loads_is_finite(tmp_path):
-    sizes = first_cut().with_device("mpsrc_n", w=9.0)
+def test_psrr_of_unbalanced_loads_is_finite(tmp_path, design):
+    source = design.ota.device("mpsrc_n")
+    sizes = design.ota.with_device("mpsrc_n", w=round(source.w * 0.9, 2))
     bench = run_deck(bench_deck(tmp_path, sizes, BENCH.read_text()), tmp_path, "bench",
                      expect=("psrr_db",))
     assert 20.0 < bench["psrr_db"] < 119.0

@@ -1,90 +1,153 @@
 # ---------------------------------------------------------------------------
-# test_ota_sizes.py  First-cut OTA sizes against hand values
+# test_ota_sizes.py  gm/ID sizer of ota1 against hand values
 # ---------------------------------------------------------------------------
 
 import math
-from pathlib import Path
+from dataclasses import replace
 
 import pytest
 
-from clamp_sizer.generators.ota1 import write_netlist
-from clamp_sizer.ota import GAIN, SETTLING, first_cut, gain_estimate_db, settling_gm_us
-from clamp_sizer.spice import header, run_deck
+from clamp_sizer import ota
+from clamp_sizer.gmid import load_tables
+from clamp_sizer.mim import corner_cap, unit_capacitances
+from clamp_sizer.ota import (SizingError, least_area, limit_of, settling_load, settling_tau, size_ota,
+                             worst_gain)
+from clamp_sizer.spec import load_spec
+from clamp_sizer.spice import limits_corners
 
-ROOT  = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "ota.sp"
-
-GM_PROBE = """
-.control
-op
-let gm_input_us = @m.xdut.xmin_p.msky130_fd_pr__nfet_01v8[gm]*1e6
-let id_input_ua = @m.xdut.xmin_p.msky130_fd_pr__nfet_01v8[id]*1e6
-print gm_input_us id_input_ua
-.endc
-.end
-"""
+from conftest import LIMITS, SPEC, TABLES
 
 
-# ---------------------------------------------------------------------------
-# Settling
-# ---------------------------------------------------------------------------
-
-def test_settling_gm_against_hand_values():
-    # 160 ns / ln 2000, beta = 4 / 6.1, C_eff = 0.4 + 4 * 2.1 / 6.1 pF
-    figures = settling_gm_us()
-    assert figures["tau_ns"] == pytest.approx(21.050, abs=0.001)
-    assert figures["beta"] == pytest.approx(0.6557, abs=1e-4)
-    assert figures["c_eff_pf"] == pytest.approx(1.7770, abs=1e-4)
-    assert figures["gm_us"] == pytest.approx(1.7770 * 1.127 / (0.6557 * 21.050) * 1e3 * 1.15, rel=1e-3)
+@pytest.fixture(scope="module")
+def inputs(design):
+    corners = limits_corners(LIMITS)
+    units = unit_capacitances(design.spec.capacitor.unit_side)
+    mim = {name: units[corner_cap(corner)] / units["nom"] for name, corner in corners.items()}
+    return design.spec, design.cs, load_tables(LIMITS, TABLES, workers=2), corners, mim
 
 
-def test_tail_follows_settling_current():
-    sizes = first_cut()
-    side_ua = sizes.notes["side_current_ua"]
-    assert side_ua == pytest.approx(settling_gm_us()["gm_us"] / SETTLING["gm_over_id_hot"])
-    assert sizes.device("mtail").nf == math.ceil(2 * side_ua / sizes.ibias_ua)
-
-
-def test_predicted_gm_against_simulation_at_ss_hot(tmp_path):
-    sizes = first_cut()
-    write_netlist(sizes, tmp_path / "ota1.spice")
-    bench = BENCH.read_text()
-    deck = header("ss", 125, 1.62) + ".include ota1.spice\n" + bench[:bench.index(".control")] + GM_PROBE
-    figures = run_deck(deck, tmp_path, "gm", expect=("gm_input_us", "id_input_ua"))
-    predicted_us = SETTLING["gm_over_id_hot"] * sizes.ibias_ua * sizes.device("mtail").nf / 2
-    assert figures["gm_input_us"] == pytest.approx(predicted_us, rel=0.15)
-    assert figures["gm_input_us"] >= settling_gm_us()["gm_us"]
+def limits_copy(tmp_path, row, bound, value):
+    text = LIMITS.read_text()
+    start = text.index(f'name   = "{row}"')
+    line = text.index(f"{bound} ", start)
+    end = text.index("\n", line)
+    copy = tmp_path / "limits.toml"
+    copy.write_text(text[:line] + f"{bound}    = {value}" + text[end:])
+    return copy
 
 
 # ---------------------------------------------------------------------------
-# Gain margin
+# Settling need
 # ---------------------------------------------------------------------------
 
-def gain_with_input_intrinsic(gm_ro_input):
-    return dict(GAIN, gm_ro_input=gm_ro_input)
+def test_tau_against_hand_value():
+    # 200 ns * 0.8 / ln 2000
+    assert settling_tau(load_spec(SPEC)) * 1e9 == pytest.approx(21.050, abs=0.001)
 
 
-def input_intrinsic_at(gain_db):
-    parallel = 10 ** (gain_estimate_db(gain_with_input_intrinsic(1.0)) / 20)
-    return 10 ** (gain_db / 20) / parallel
+def test_load_against_hand_values():
+    # Cs 2 pF, Cint 4 pF, Cp 0.1 pF, Cnext 0.3 pF, Ccmfb 0.1 pF, nominal MiM
+    load = settling_load(load_spec(SPEC), 2e-12, 4e-12, 1.0)
+    assert load.beta == pytest.approx(4 / 6.1)
+    assert load.c_eff == pytest.approx(0.4e-12 + 4e-12 * 2.1e-12 / 6.1e-12)
+    assert load.gm_need * 1e6 == pytest.approx(1.7770 / (0.65574 * 21.050) * 1e3 * 1.15, rel=1e-3)
 
 
-def test_gain_just_above_margin_passes():
-    floor_db = GAIN["target_db"] + GAIN["margin_db"] + GAIN["corner_loss_db"]
-    sizes = first_cut(gain_inputs=gain_with_input_intrinsic(input_intrinsic_at(floor_db + 0.01)))
-    assert sizes.notes["gain_estimate_db"] == pytest.approx(floor_db + 0.01, abs=1e-6)
-
-
-def test_gain_just_below_margin_fails():
-    floor_db = GAIN["target_db"] + GAIN["margin_db"] + GAIN["corner_loss_db"]
-    with pytest.raises(ValueError, match="misses the target"):
-        first_cut(gain_inputs=gain_with_input_intrinsic(input_intrinsic_at(floor_db - 0.01)))
+def test_high_mim_raises_the_need():
+    spec = load_spec(SPEC)
+    assert settling_load(spec, 2e-12, 4e-12, 1.136).gm_need > settling_load(spec, 2e-12, 4e-12, 1.0).gm_need
 
 
 # ---------------------------------------------------------------------------
-# Device lookup
+# Worst corner and least area
 # ---------------------------------------------------------------------------
 
-def test_unknown_device_fails():
+def test_worst_gain_in_both_orders():
+    assert worst_gain({"tt": 64.0, "ss_hot": 61.0}) == ("ss_hot", 61.0)
+    assert worst_gain({"ss_hot": 61.0, "tt": 64.0}) == ("ss_hot", 61.0)
+
+
+def test_least_area_in_both_orders():
+    small, large = (10.0, "small"), (20.0, "large")
+    gains = {"small": {"tt": 60.0}, "large": {"tt": 62.0}}
+
+    def evaluate(candidate):
+        return None, gains[candidate[1]]
+    assert least_area([small, large], evaluate, 59.0)[0] == small
+    assert least_area([large, small], evaluate, 59.0)[0] == small
+    assert least_area([small, large], evaluate, 61.0)[0] == large
+    assert least_area([large, small], evaluate, 61.0)[0] == large
+    with pytest.raises(SizingError):
+        least_area([small, large], evaluate, 62.01)
+
+
+# ---------------------------------------------------------------------------
+# Sized design
+# ---------------------------------------------------------------------------
+
+def test_design_meets_its_floors(design):
+    predictions = design.ota.notes["predictions"]
+    floor = limit_of(LIMITS, "gain", "min") + design.spec.ota.gain_margin
+    assert min(figures["gain_db"] for figures in predictions.values()) >= floor
+    assert all(figures["gm_us"] >= figures["gm_need_us"] * (1 - 1e-6) for figures in predictions.values())
+    assert design.ota.notes["supply_ua"] <= limit_of(LIMITS, "supply_current", "max")
+
+
+def test_pair_fingers_suit_the_common_centroid(design):
+    pair = design.ota.device("min_p")
+    assert pair.nf % 4 == 0
+    assert pair.finger_width >= ota.FINGER_MIN
+
+
+def test_gain_floor_just_past_the_design(tmp_path, inputs, design):
+    spec, cs, tables, corners, mim = inputs
+    worst = min(figures["gain_db"] for figures in design.ota.notes["predictions"].values())
+    below = limits_copy(tmp_path, "gain", "min", f"{worst - spec.ota.gain_margin - 0.01:.4f}")
+    assert size_ota(spec, cs, tables, corners, mim, below).devices == design.ota.devices
+    above = limits_copy(tmp_path, "gain", "min", f"{worst - spec.ota.gain_margin + 0.01:.4f}")
+    resized = size_ota(spec, cs, tables, corners, mim, above)
+    assert resized.devices != design.ota.devices
+    assert min(f["gain_db"] for f in resized.notes["predictions"].values()) >= worst + 0.01
+
+
+def test_supply_limit_just_past_the_design(tmp_path, inputs, design):
+    spec, cs, tables, corners, mim = inputs
+    supply = design.ota.notes["supply_ua"]
+    size_ota(spec, cs, tables, corners, mim, limits_copy(tmp_path, "supply_current", "max", supply + 0.01))
+    with pytest.raises(SizingError, match="supply current"):
+        size_ota(spec, cs, tables, corners, mim, limits_copy(tmp_path, "supply_current", "max", supply - 0.01))
+
+
+def test_headroom_just_past_the_design(monkeypatch, inputs, design):
+    spec, cs, tables, corners, mim = inputs
+    slack = min(have - need for have, need in design.ota.notes["headroom"].values())
+    monkeypatch.setattr(ota, "HEADROOM", ota.HEADROOM + slack - 0.001)
+    size_ota(spec, cs, tables, corners, mim, LIMITS)
+    monkeypatch.setattr(ota, "HEADROOM", ota.HEADROOM + 0.002)
+    with pytest.raises(SizingError, match="at ss_cold, needs"):
+        size_ota(spec, cs, tables, corners, mim, LIMITS)
+
+
+# ---------------------------------------------------------------------------
+# Missing and garbled inputs
+# ---------------------------------------------------------------------------
+
+def test_limits_without_gain_row_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('name   = "gain"', 'name   = "gain_renamed"'))
+    with pytest.raises(SizingError, match="no gain row"):
+        limit_of(limits, "gain", "min")
+
+
+def test_tables_without_a_corner_fail(inputs):
+    spec, cs, tables, corners, mim = inputs
     with pytest.raises(KeyError):
-        first_cut().with_device("mnothing", w=1.0)
+        size_ota(spec, cs, tables, dict(corners, nokit=dict(corners["tt"], name="nokit")),
+                 dict(mim, nokit=1.0), LIMITS)
+
+
+def test_unsolvable_settling_fails(inputs):
+    spec, cs, tables, corners, mim = inputs
+    hungry = replace(spec, settling=replace(spec.settling, window=2e-9))
+    with pytest.raises(SizingError, match="settling gm"):
+        size_ota(hungry, cs, tables, corners, mim, LIMITS)

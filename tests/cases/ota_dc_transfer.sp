@@ -10,7 +10,7 @@ Vdd    vdd   0    {vdd}
 Vss    vss   0    0
 Ibias  vdd   ibias {ibias}
 Xdut   inp inn outp outn cmfb ibias vdd vss  ota1
-Ecmfb  cmfb  0    vol='{vcm} + {kcmfb}*((v(outp)+v(outn))/2 - {vcm})'
+Ecmfb  cmfb  0    vol='max(0, min({vdd}, {vcm} + {kcmfb}*((v(outp)+v(outn))/2 - {vcm})))'
 
 * differential input around vcm, open loop
 Vid    id    0    0

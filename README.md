@@ -4,7 +4,7 @@
 
 clamp-sizer sizes, draws and signs off the switched-capacitor integrators of a discrete-time zoom ADC on SKY130, with 1.8 V devices and cap_mim_m3_1 capacitors. The first block is the first integrator, integrator1, with its OTA, switches, sampling and integrating capacitors and correlated double sampling. Its specification and corners are the locked limits in signoff/integrator1.limits.toml, which the project copies and never edits.
 
-The first cell built is ota1, the current-starved telescopic cascode OTA of the first integrator. A Python generator writes its netlist with Hdl21 and sky130-hdl21, and a second generator writes a Magic Tcl script that draws its layout from Magic's sky130 device generators.
+The tool reads the specification file specs/integrator1.toml, derives the zoom residue, sets the sampling capacitor from the noise and offset budgets, and sizes the OTA from gm/ID tables that it sweeps itself in ngspice at every corner of the locked limits. The first cell built is ota1, the current-starved telescopic cascode OTA of the first integrator. Its netlist is written with Hdl21 and sky130-hdl21, and its layout by a Magic Tcl script that draws every transistor with Magic's sky130 device generators.
 
 ## 2. Set-up
 
@@ -12,7 +12,7 @@ Two commands are used. Both run from the project's root on a machine with the SK
 
 | command | what it does |
 |---|---|
-| `make` | creates the venv .venv with Hdl21 7.0.0, sky130-hdl21 7.0.0 and the other packages of pyproject.toml, and builds the netlist and layout of ota1 into build/ |
+| `make` | creates the venv .venv with Hdl21 7.0.0, sky130-hdl21 7.0.0 and the other packages of pyproject.toml, sizes the default integrator with `clamp-sizer size specs/integrator1.toml`, and builds the netlist and layout of ota1 into build/ |
 | `make test` | runs pytest, then `signoff run signoff/integrator1.toml` whole, and prints signoff/pending |
 
 `make test` fails when pytest fails or when the last line of `signoff run` is SIGNOFF FAIL or SIGNOFF ERROR. CI runs .ci/run, which installs what the project uses and calls `make test`.
@@ -36,8 +36,16 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| clamp_sizer/ | the package: first-cut OTA sizes, generators, layout writers, layout checks, command line |
+| clamp_sizer/ | the package: specification reader, zoom quantities, gm/ID tables, budgets, OTA sizer, generators, layout writers, layout checks, command line |
+| specs/ | specification files |
 | benches/ | ngspice decks used by `signoff` |
 | signoff/ | sign-off configuration, the copied limits, the pending list |
 | tests/ | pytest, with cases/ for own inputs, fixtures/ for files from elsewhere, faults/ for planted-fault patches |
 | doc/ | design review table and datasheets |
+
+## 5. Sizing
+
+`clamp-sizer size specs/integrator1.toml` prints a sizing table and writes build/design/integrator1.toml. The table gives each device's W, L, finger count, current, gm/ID and region at tt, and for every corner the input pair's gm against the settling need, the settling time constant and error, the DC gain, and the figures that the planted faults change. `clamp-sizer build` writes the netlist and layout of ota1 from that design file. A bad input stops the command with an error that names its cause, and no design file is left in build/.
+
+The gm/ID tables are kept in build/gmid/ under a key that hashes every model file the ngspice deck reads, the sweep and the ngspice version, and they are swept again when the key changes.
+
