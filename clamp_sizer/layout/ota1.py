@@ -21,6 +21,9 @@ PAIR_CELL = "ota1_input_pair"
 # full_metal 1. Contact column j of nf sits at (j - nf/2) * (l + PITCH_EXTRA)
 # from the cell origin; even columns are the generator's drain. The cell
 # origin is the centre of the outline of diffusion, poly and gate contacts.
+# Where that centre falls between two grid points, as for a pMOS with gate
+# contacts on one side only, the generator moves the diffusion away from the
+# origin to the next grid point.
 
 GRID          = 0.005
 PITCH_EXTRA   = 0.29      # finger pitch minus l
@@ -33,6 +36,7 @@ POLY_END      = 0.13      # poly end cap without a contact
 GATE_OFFSET   = {NFET: 0.275, PFET: 0.32}
 GENCELL       = {NFET: "sky130_fd_pr__nfet_01v8", PFET: "sky130_fd_pr__pfet_01v8"}
 MIN_LENGTH    = 0.33      # shorter gates make the generator move its contacts
+LENGTH_GRID   = 0.01      # the generator rounds l to it
 MIN_FINGER    = 0.42
 
 # ---------------------------------------------------------------------------
@@ -54,6 +58,7 @@ TAP           = 0.29      # width of tap strips and ring sides
 TAP_CONTACT   = 0.17
 TAP_END       = 0.12      # tap past the end of its contact row
 LI_PAST       = 0.08      # local interconnect past a contact row
+METAL1_AREA   = 0.083     # um2, met1.6
 
 SPACE = {
     "unit":      0.35,    # diffusion gap between input-pair units
@@ -247,7 +252,9 @@ class Transistor:
                        self.right, self.upper + self._cap(self.top))
 
     def origin(self):
-        return self.x, self.y + (self._cap(self.top) - self._cap(self.bottom)) / 2
+        shift = (self._cap(self.top) - self._cap(self.bottom)) / 2
+        steps = math.ceil(abs(shift) / GRID - 1e-6)
+        return self.x, self.y + math.copysign(steps * GRID, shift)
 
     def parameters(self):
         return (f"w {number(self.finger)} l {number(self.length)} nf {self.nf} guard 0 "
@@ -271,6 +278,8 @@ def transistor(device, x, y, flip=False, top=False, bottom=False, nf=None, nets=
     finger = finger_width(device)
     expect(device.l >= MIN_LENGTH, f"{device.name} l = {device.l} um is below the {MIN_LENGTH} um "
                                    "that the contact geometry here assumes")
+    expect(abs(device.l / LENGTH_GRID - round(device.l / LENGTH_GRID)) < 1e-6,
+           f"{device.name} l = {device.l} um is off the {LENGTH_GRID} um grid that the generator draws")
     expect(finger >= MIN_FINGER, f"{device.name} finger width {finger} um is below {MIN_FINGER} um")
     return Transistor(device.name, device.kind, finger, device.l, nf, tuple(nets),
                       snap(x), snap(y), flip, top, bottom)
@@ -407,6 +416,12 @@ class Ota1Layout:
                 self.top.rect("metal1", strip.x0, y0, strip.x1, device.lower + GATE_BAR)
         return self.top.rect("metal1", left, y0, right, y1)
 
+    def _min_area_pad(self, pad):
+        # Widths on a 10 nm grid keep the pad centred on its gate
+        height = pad.y1 - pad.y0
+        width = max(pad.x1 - pad.x0, math.ceil(METAL1_AREA / height / (2 * GRID) - 1e-9) * 2 * GRID)
+        return Rect.of(pad.cx - width / 2, pad.y0, pad.cx + width / 2, pad.y1)
+
     def _strips_to(self, device, net, y):
         for x in device.columns_of(net):
             strip = device.strip(x)
@@ -469,6 +484,15 @@ class Ota1Layout:
                                       right + SPACE["exit"], y1)
         for pad in b_pads:
             self.pair.rect("metal1", pad.x0, self.inn_bar.y0, pad.x1, pad.y1)
+
+        # Gate pads that no bar reaches stand alone, and on a gate shorter
+        # than 0.41 um the generator's pad is below the metal1 minimum area
+        for unit in units:
+            for pad in unit.pads("bottom" if unit.name == a.name else "top"):
+                widened = self._min_area_pad(pad)
+                expect(widened.x1 - widened.x0 + SPACE["metal"] <= unit.pitch,
+                       f"{unit.name} gate pads of minimum area would touch")
+                self.pair.rect("metal1", widened.x0, widened.y0, widened.x1, widened.y1)
 
         # Drain and tail bars, min_n on top so that both drains leave upwards
         narrow = min(unit.finger for unit in units)
