@@ -6,7 +6,7 @@ Design review table of clamp-sizer
 
 This table answers every finding of the design review of the clamp-sizer plan and every case of the second review that held for the plan. Each row names the case that fails, its severity, the fix in the project or the reason for none, and the test or sign-off run that covers it. A row that no built part covers yet is marked open, with the part that will cover it.
 
-The figures quoted here come from the runs named in each row. Sign-off figures are from `signoff run signoff/integrator1.toml` on the extracted layout of ota1, as recorded in section 5.
+The figures quoted here come from the runs named in each row. Sign-off figures are from `signoff run signoff/integrator1.toml` on the extracted layout of ota1, as recorded in the ota1 datasheet.
 
 2. Serious findings
 -------------------
@@ -25,28 +25,28 @@ The serious findings of the first review are listed below.
    * - R1
      - The offset budget leaves out the charge-injection mismatch of the CDS feedback switch and the Cint switch, which open on nodes holding integrated charge. A minimum lvt gate into 2.1 pF gives about 138 µV at 3σ on a 0.69 pF Cs, against 50 µV.
      - serious
-     - The offset budget adds that mismatch to (Voff/A)², and Cs is the larger of the noise and offset needs.
-     - open: the offset budget of the sizer, its test against a tt_mm injection run, and the offset_mc row of integrator1
+     - The offset budget adds that mismatch for two switches per side to (Voff/A)², with 80 % of the offset power for injection. It sets Cs at 19 units (3.915 pF) per side in the sizing of the ota1 datasheet, section 3, about twice the plan's 2 pF.
+     - pytest test_budgets, whose injection estimate of 26.1 aC is held against a 30-seed tt_mm run of the switch; open: the offset_mc row of integrator1
    * - R2
      - Noise sized at nominal capacitance misses 8 µV at ff_hot with low MiM, and the OTA's sampled white noise does not fall with gm.
      - serious
-     - Both noise terms carry the (1 + Cp/Cs)² noise gain at every corner with the kit's capacitor corners, and Cs is solved for 8 µV less a stated margin. The OTA's gm is set by settling alone.
-     - open: the noise budget of the sizer and the noise and noise_mc rows of integrator1
+     - Both noise terms carry the (1 + Cp/Cs)² noise gain at every corner with the kit's MiM corners, and Cs is solved for 8 µV less the 10 % margin and the fixed shares. The OTA's gm is set by settling alone. The noise need is 6 units, below the offset need.
+     - pytest test_budgets for the kT/C term against 4kT/(OSR vn²) and for a case just past the limit; open: the noise bench and the noise and noise_mc rows
    * - R3
      - The settling time constant was taken as 23.7 ns and gm/ID as 20 at 125 °C, which leaves 0.65 % error at ss_hot with high MiM.
      - serious
-     - The first-cut sizes of ota1 use τ = 160 ns / ln 2000 = 21.05 ns, the load at high MiM (factor 1.127) and gm/ID = 16 at 125 °C, with a 1.15 gm margin. This asks 166.9 µS and gives 11 tail units of 2 µA. The schematic has 181.5 µS per input device at ss_hot.
-     - pytest test_settling_gm_against_hand_values and test_predicted_gm_against_simulation_at_ss_hot; open: the settling and settling_mc rows of integrator1
+     - The sizer uses τ = 160 ns / ln 2000 = 21.05 ns, the MiM factor of each corner and the 15 % gm margin, and takes the input-pair gm/ID from the tables of each corner. The pair meets the need at every corner, 282.6 µS at ss_hot.
+     - pytest test_tau_against_hand_value, test_load_against_hand_values and test_settling_corner_gm_against_the_bench; open: the settling rows of integrator1
    * - R4
      - The noise estimate scatters as √(2/N) over 47 judged runs, and the noise bench alone overruns the CI time.
      - serious
      - The record length is set from the noise margin, and each bench's cost is kept in a run-time table measured on the extracted netlist.
-     - the ota bench's cost in section 5; open: the noise bench and its record length
+     - the ota bench's cost in the ota1 datasheet, section 6; open: the noise bench and its record length
    * - R5
      - Halving the input-pair W at fixed current changes gm/ID by about 1 dB and ro not at all, so a design with margin still meets 55 dB.
      - serious
-     - The fault halved_input_width is a [[fault]] entry. It survives on ota1, and its pending row gives the gain with and without it. The design is not weakened to catch it.
-     - the halved_input_width fault of `signoff run`, listed as a miss in signoff/pending
+     - The sizer takes the least-area lengths that give 61 dB at every corner and predicts the gain with half the pair width. The fault halved_input_width is a [[fault]] entry and survives, with 62.89 dB at ss_hot against 62.63 dB without it. The design is not weakened to catch it.
+     - the halved_input_width fault of `signoff run`, listed as a miss in signoff/pending; pytest test_halved_width_gain_against_the_bench
    * - R6
      - A symmetric integrator without mismatch reads zero offset with or without CDS, so swapped CDS phases pass the offset rows.
      - serious
@@ -95,8 +95,8 @@ The minor findings of the first review are listed below.
    * - M5
      - The zoom references leave the DAC span at the end codes.
      - minor
-     - The input range is (2^N - 2M) LSB.
-     - open: the zoom quantities of the sizer and their tests
+     - The input range is (2^N - 2M) LSB, and codes outside M to 2^N - 1 - M are refused.
+     - pytest test_zoom, end codes included; open: the switches checked over the widest DAC level
    * - M6
      - A static operating point in the φ2 configuration has no DC feedback, and a mismatch sample saturates the output.
      - minor
@@ -105,8 +105,8 @@ The minor findings of the first review are listed below.
    * - M7
      - The gm/ID table key misses files that the combined library reads.
      - minor
-     - The key hashes every file the deck reads, the sweep and the ngspice version.
-     - open: the gm/ID tables of the sizer
+     - The key hashes every file the deck reads, followed through .include and .lib, the kit's spinit, the sweep, the corner and the ngspice version.
+     - pytest test_gmid, for a changed sweep and a changed model file
    * - M8
      - A negative figure under a lone maximum was expected to fail.
      - minor
@@ -130,8 +130,8 @@ The findings of the probes made while planning, and the cases of the second revi
    * - P1
      - A tied-gate complementary inverter at 1 µA needs 1.73 V at ss and -40 °C before any cascode.
      - serious
-     - ota1 is an NMOS-input telescopic cascode with an NMOS tail and PMOS current sources.
-     - the gain and supply_current rows of ota1 at ss_cold in `signoff run`
+     - ota1 is an NMOS-input telescopic cascode with an NMOS tail and PMOS current sources. The tables give 0.643 V + 1.073 V = 1.716 V for the inverter at ss_cold, 96 mV over the 1.62 V supply.
+     - the gain and supply_current rows of ota1 at ss_cold in `signoff run`; the P1 figure in the datasheet of the gm/ID tables, section 8
    * - P2
      - A regular-Vt transmission gate has 123 kOhm at mid-rail at ss, 1.62 V and -40 °C.
      - serious
@@ -150,7 +150,7 @@ The findings of the probes made while planning, and the cases of the second revi
    * - S2
      - A minimum lvt gate has 27.3 kOhm at 0.9 V at ss_cold, a time constant of 54.6 ns on 2 pF, and widening it raises the injection mismatch and with it Cs and the OTA current.
      - serious
-     - Switch resistance at ss_cold and injection mismatch are solved together before Cs is fixed, with boosted-gate lvt NMOS switches where current or area then fails.
+     - Switch resistance at ss_cold and injection mismatch are solved together before Cs is fixed, with boosted-gate lvt NMOS switches where current or area then fails. At the sized Cs of 3.915 pF, high MiM makes the minimum gate's time constant 121 ns.
      - pytest test_minimum_lvt_gate_at_ss_cold for the figure; open: the switch sizing and the settling row of integrator1
    * - S3
      - A settling error divided by the settled output instead of the step passes 0.12 % of the step as 0.049 %.
@@ -171,35 +171,4 @@ The findings of the probes made while planning, and the cases of the second revi
 5. Sign-off figures
 -------------------
 
-The figures below come from the whole `signoff run signoff/integrator1.toml` of 2026-12-20 on the extracted ota1, whose verdict was SIGNOFF OPEN. Each row of ota1 was measured at the seven corners and over the 40-sample Monte Carlo at tt.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 50
-
-   * - row
-     - limit
-     - worst figure
-   * - gain
-     - at least 55 dB
-     - 69.67 dB at ss_hot, 7 values from 69.67 to 72.62
-   * - gain_mc
-     - at least 55 dB
-     - 68.58 dB at tt sample 10, 40 values from 68.58 to 72.47
-   * - supply_current
-     - at most 60 µA
-     - 29.19 µA at ff_hot, 7 values from 27.40 to 29.19
-   * - supply_current_mc
-     - at most 60 µA
-     - 30.27 µA at tt sample 22, 40 values from 26.15 to 30.27
-   * - psrr (stretch)
-     - at least 60 dB
-     - 120 dB, the bench's cap, at every corner
-   * - psrr_mc (stretch)
-     - at least 60 dB
-     - 80.13 dB at tt sample 35
-   * - halved_input_width fault
-     - must fail gain
-     - survives, 69.68 dB at ss_hot with the fault
-
-The ota bench took 1.0 to 1.1 s of CPU for one run on the extracted netlist, in three runs of its tt deck from that sign-off, so its 47 runs need about 52 s of CPU.
+The sizing and sign-off figures of ota1, with the planted fault beside the sizer's prediction, are in the ota1 datasheet, sections 3 to 6.
