@@ -5,7 +5,6 @@
 import math
 import re
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 from scipy.constants import epsilon_0, k as BOLTZMANN
 
 from clamp_sizer.mim import CAP_CORNERS, corner_cap, unit_capacitances
+from clamp_sizer.ota import SizingError, limit_of
 from clamp_sizer.spice import corner_header, kit_library, limits_corners, run_deck
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
@@ -356,14 +356,10 @@ INITIAL_PAIR_AREA = 10e-12
 
 
 def minimum_gain(limits=LIMITS):
-    with open(limits, "rb") as stream:
-        rows = tomllib.load(stream).get("spec", [])
-    for row in rows:
-        if row.get("name") == "gain":
-            if "min" not in row:
-                raise BudgetError(f"the gain row of {limits} has no min")
-            return 10.0 ** (finite("gain row min", row["min"]) / 20.0)
-    raise BudgetError(f"{limits} has no gain row")
+    try:
+        return 10.0 ** (finite("gain row min", limit_of(limits, "gain", "min")) / 20.0)
+    except SizingError as error:
+        raise BudgetError(str(error)) from error
 
 
 @dataclass(frozen=True)

@@ -13,6 +13,7 @@ from clamp_sizer.mim import corner_cap, unit_capacitances
 from clamp_sizer.ota import Device, OtaSizes, SizingError, size_ota
 from clamp_sizer.spec import load_spec
 from clamp_sizer.spice import limits_corners
+from clamp_sizer.zoom import zoom_quantities
 
 MAX_ROUNDS = 4
 FORMAT     = 1
@@ -162,7 +163,11 @@ def region(gm_id):
 
 def sizing_table(design):
     cs, ota = design.cs, design.ota
+    zoom = zoom_quantities(design.spec)
     lines = [
+        f"zoom: OSR {zoom.oversampling_ratio:g}, LSB {zoom.lsb * 1e3:g} mV, input range "
+        f"+/-{zoom.input_peak * 1e3:g} mV, residue {zoom.residue_nominal * 1e3:g} mV nominal and "
+        f"{zoom.residue_worst * 1e3:g} mV worst",
         f"{design.name}: Cs {cs.cs_units} units ({cs.cs * 1e12:.3f} pF, set by {cs.set_by}), "
         f"Cint {cs.cint_units} units ({cs.cint * 1e12:.3f} pF), {design.rounds} rounds",
         f"noise {cs.worst_noise.total * 1e6:.2f} uV at {cs.worst_noise.corner}, "
@@ -177,12 +182,13 @@ def sizing_table(design):
                      f"{point['id_ua']:7.2f} {point['gm_id']:6.2f}  {region(point['gm_id'])}")
     lines += [
         "",
-        f"{'corner':<8} {'gm uS':>7} {'need uS':>8} {'tau ns':>7} {'settle %':>9} {'gain dB':>8} "
-        f"{'half tail %':>12} {'half W dB':>10}",
+        f"{'corner':<8} {'gm uS':>7} {'need uS':>8} {'tau ns':>7} {'slew ns':>8} {'settle %':>9} "
+        f"{'gain dB':>8} {'half tail %':>12} {'half W dB':>10}",
     ]
     for corner, figures in ota.notes["predictions"].items():
         lines.append(f"{corner:<8} {figures['gm_us']:7.1f} {figures['gm_need_us']:8.1f} "
-                     f"{figures['tau_ns']:7.2f} {figures['settling_pct']:9.4f} {figures['gain_db']:8.2f} "
+                     f"{figures['tau_ns']:7.2f} {figures['slew_ns']:8.2f} {figures['settling_pct']:9.4f} "
+                     f"{figures['gain_db']:8.2f} "
                      f"{figures['half_tail_settling_pct']:12.4f} {figures['half_width_gain_db']:10.2f}")
     lines.append(f"supply {ota.notes['supply_ua']:.1f} uA with ibias {ota.ibias_ua:g} uA")
     return "\n".join(lines)

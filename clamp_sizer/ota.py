@@ -8,6 +8,8 @@ import math
 import tomllib
 from dataclasses import dataclass, field, replace
 
+from clamp_sizer.zoom import zoom_quantities
+
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
 
@@ -147,6 +149,21 @@ def settling_load(spec, cs, cint, mim_factor):
              + cint * (cs + cp) / (cint + cs + cp))
     gm_need = c_eff / (beta * settling_tau(spec)) * (1.0 + spec.settling.gm_margin)
     return Load(beta, c_eff, gm_need)
+
+
+# ---------------------------------------------------------------------------
+# Slewing
+# ---------------------------------------------------------------------------
+#
+#   step     = Cs/Cint (2M + 1) VLSB / 2        output step of one side
+#   t_slew   = step CLeff / (I_tail / 2)        all of one side's change at the full swing of the pair
+#
+# The bound counts the whole step as slewing, which overstates it, and is
+# held to slew_share of the window at every corner.
+
+def slew_time(spec, load, tail_current):
+    step = spec.integrator.cs_over_cint * zoom_quantities(spec).residue_worst / 2.0
+    return step * load.c_eff / (tail_current / 2.0)
 
 
 # ---------------------------------------------------------------------------
@@ -418,6 +435,13 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
         if have < need:
             raise SizingError(f"{label} has {have:.3f} V at {HEADROOM_CORNER}, needs {need:.3f} V")
 
+    # slewing at every corner
+    slew_limit = spec.settling.slew_share * spec.settling.window
+    for name in names:
+        slew = slew_time(spec, loads[name], 2 * current)
+        if slew > slew_limit:
+            raise SizingError(f"slewing takes {slew * 1e9:.1f} ns at {name}, over {slew_limit * 1e9:.1f} ns")
+
     # predictions, with the two planted faults
     t_linear = spec.settling.window * spec.settling.linear_share
     half_width = dict(design, input=(design["input"][0], design["input"][1] / 2, design["input"][2]))
@@ -432,6 +456,7 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
             "gm_us":               gm * 1e6,
             "gm_need_us":          loads[name].gm_need * 1e6,
             "tau_ns":              tau * 1e9,
+            "slew_ns":             slew_time(spec, loads[name], 2 * current) * 1e9,
             "settling_pct":        100.0 * math.exp(-t_linear / tau),
             "gain_db":             gains[name],
             "half_tail_gm_us":     half_tail["gm"] * 1e6,

@@ -11,7 +11,7 @@ import pytest
 
 from clamp_sizer.gmid import (OutOfRange, TableError, device_sweep, key_of, key_parts, load_tables,
                               ngspice_version, read_table, table_path)
-from clamp_sizer.spice import SpiceError, deck_files, header, limits_corners, run_deck
+from clamp_sizer.spice import SpiceError, corner_header, deck_files, limits_corners, run_deck
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
 
@@ -68,7 +68,7 @@ def test_table_point_against_operating_point(tiny, tmp_path, device, prefix):
     tables, _ = tiny
     table = tables.get(device, "tt")
     names = [f"{side}_{name}" for side in "np" for name in ("id", "gm", "gds", "cin")]
-    figures = run_deck(header("tt", 27, 1.8) + OP_DECK, tmp_path, "op", expect=names)
+    figures = run_deck(corner_header(limits_corners(LIMITS)["tt"]) + OP_DECK, tmp_path, "op", expect=names)
 
     # the gate's AC input capacitance stands for Cgg
     current, gm, gds, cgg = (abs(figures[f"{prefix}_{name}"]) for name in ("id", "gm", "gds", "cin"))

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from clamp_sizer.generators.ota1 import write_netlist
-from clamp_sizer.spice import SpiceError, header, parse_figures, run_deck
+from clamp_sizer.spice import SpiceError, corner_header, limits_corners, parse_figures, run_deck
 
 ROOT  = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota.sp"
@@ -24,14 +24,17 @@ print gm_input_us cm_error_mv
 """
 
 
-def bench_deck(folder, sizes, body, process="tt", temp=27, vdd=1.8):
+CORNERS = limits_corners(ROOT / "signoff" / "integrator1.limits.toml")
+
+
+def bench_deck(folder, sizes, body, corner="tt"):
     write_netlist(sizes, folder / "ota1.spice")
-    return header(process, temp, vdd) + ".include ota1.spice\n" + body
+    return corner_header(CORNERS[corner]) + ".include ota1.spice\n" + body
 
 
-def gm_deck(folder, sizes, **corner):
+def gm_deck(folder, sizes, corner="tt"):
     bench = BENCH.read_text()
-    return bench_deck(folder, sizes, bench[:bench.index(".control")] + GM_PROBE, **corner)
+    return bench_deck(folder, sizes, bench[:bench.index(".control")] + GM_PROBE, corner)
 
 
 # ---------------------------------------------------------------------------
@@ -60,9 +63,21 @@ def test_predictions_at_tt_against_the_bench(tmp_path, design):
     assert bench["idd_ua"] == pytest.approx(design.ota.notes["supply_ua"], rel=0.15)
 
 
+# The tables hold VSB = 0 and the raised sources carry a fixed allowance,
+# which misses the gain at ss_cold by 2.9 dB on the schematic.
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="listed miss: 2.9 dB at ss_cold"))
+    if name == "ss_cold" else name
+    for name in CORNERS])
+def test_gain_prediction_at_every_corner(tmp_path, design, name):
+    bench = run_deck(bench_deck(tmp_path, design.ota, BENCH.read_text(), name), tmp_path, "bench",
+                     expect=("gain_db",))
+    assert bench["gain_db"] == pytest.approx(design.ota.notes["predictions"][name]["gain_db"], abs=2.0)
+
+
 def test_settling_corner_gm_against_the_bench(tmp_path, design):
     predicted = design.ota.notes["predictions"]["ss_hot"]
-    op = run_deck(gm_deck(tmp_path, design.ota, process="ss", temp=125, vdd=1.62), tmp_path, "gm",
+    op = run_deck(gm_deck(tmp_path, design.ota, "ss_hot"), tmp_path, "gm",
                   expect=("gm_input_us", "cm_error_mv"))
     assert op["cm_error_mv"] < 5.0
     assert op["gm_input_us"] == pytest.approx(predicted["gm_us"], rel=0.15)
@@ -78,7 +93,7 @@ def test_halved_width_gain_against_the_bench(tmp_path, design):
 def test_halved_tail_gm_against_the_bench(tmp_path, design):
     tail = design.ota.device("mtail")
     halved = design.ota.with_device("mtail", w=tail.w / 2, nf=tail.nf // 2 or 1)
-    op = run_deck(gm_deck(tmp_path, halved, process="ss", temp=125, vdd=1.62), tmp_path, "gm",
+    op = run_deck(gm_deck(tmp_path, halved, "ss_hot"), tmp_path, "gm",
                   expect=("gm_input_us",))
     hot = design.ota.notes["predictions"]["ss_hot"]
     predicted = hot["half_tail_gm_us"] * (tail.nf // 2) / (tail.nf / 2)
@@ -109,7 +124,7 @@ def test_psrr_of_unbalanced_loads_is_finite(tmp_path, design):
 # ---------------------------------------------------------------------------
 
 def test_bench_without_cell_fails(tmp_path):
-    deck = header("tt", 27, 1.8) + BENCH.read_text()
+    deck = corner_header(CORNERS["tt"]) + BENCH.read_text()
     with pytest.raises(SpiceError):
         run_deck(deck, tmp_path, "bench", expect=("gain_db",))
 

@@ -2,7 +2,6 @@
 # test_ota_sizes.py  gm/ID sizer of ota1 against hand values
 # ---------------------------------------------------------------------------
 
-import math
 from dataclasses import replace
 
 import pytest
@@ -151,3 +150,25 @@ def test_unsolvable_settling_fails(inputs):
     hungry = replace(spec, settling=replace(spec.settling, window=2e-9))
     with pytest.raises(SizingError, match="settling gm"):
         size_ota(hungry, cs, tables, corners, mim, LIMITS)
+
+
+# ---------------------------------------------------------------------------
+# Slewing
+# ---------------------------------------------------------------------------
+
+def test_slew_against_hand_value():
+    # step 0.5 * 225 mV / 2 = 56.25 mV per side, 17 uA into 1.777 pF
+    spec = load_spec(SPEC)
+    load = settling_load(spec, 2e-12, 4e-12, 1.0)
+    assert ota.slew_time(spec, load, 34e-6) * 1e9 == pytest.approx(56.25e-3 * 1.7770e-12 / 17e-6 * 1e9, rel=1e-3)
+
+
+def test_slew_share_just_past_the_design(inputs, design):
+    spec, cs, tables, corners, mim = inputs
+    slowest = max(figures["slew_ns"] for figures in design.ota.notes["predictions"].values()) * 1e-9
+    window = spec.settling.window
+    roomy = replace(spec, settling=replace(spec.settling, slew_share=(slowest + 1e-11) / window))
+    size_ota(roomy, cs, tables, corners, mim, LIMITS)
+    tight = replace(spec, settling=replace(spec.settling, slew_share=(slowest - 1e-11) / window))
+    with pytest.raises(SizingError, match="slewing"):
+        size_ota(tight, cs, tables, corners, mim, LIMITS)

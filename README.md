@@ -45,7 +45,7 @@ The folders are listed below.
 
 ## 5. Sizing
 
-`clamp-sizer size specs/integrator1.toml` prints a sizing table and writes build/design/integrator1.toml. The table gives each device's W, L, finger count, current, gm/ID and region at tt, and for every corner the input pair's gm against the settling need, the settling time constant and error, the DC gain, and the figures that the planted faults change. `clamp-sizer build` writes the netlist and layout of ota1 from that design file. A bad input stops the command with an error that names its cause, and no design file is left in build/.
+`clamp-sizer size specs/integrator1.toml` prints a sizing table and writes build/design/integrator1.toml. The table gives each device's W, L, finger count, current, gm/ID and region at tt, and for every corner the input pair's gm against the settling need, the settling time constant, the slewing bound and the settling error, the DC gain, and the figures that the planted faults change. `clamp-sizer build` writes the netlist and layout of ota1 from that design file. A bad input stops the command with an error that names its cause, and no design file is left in build/.
 
 The gm/ID tables are kept in build/gmid/ under a key that hashes every model file the ngspice deck reads, the sweep and the ngspice version, and they are swept again when the key changes.
 
