@@ -66,8 +66,8 @@ class OtaSizes:
 # near 0.3 V) and of the nMOS cascode (source near 0.55 V) is an allowance,
 # checked by the ota bench on the extracted layout.
 
-LENGTHS        = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)    # um, gain devices
-VDS = {
+LENGTHS         = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)     # um, gain devices
+VDS             = {
     "input":     0.30,
     "ncascode":  0.40,
     "pcascode":  0.40,
@@ -75,28 +75,28 @@ VDS = {
     "tail":      0.25,
     "unit":      0.50,
 }
-GM_ID_TT = {                                          # 1/V at tt
+GM_ID_TT        = {     # 1/V at tt
     "ncascode":  18.0,
     "pcascode":  14.0,
     "source":    10.0,
 }
-BODY = {                                              # V, threshold rise
+BODY            = {     # V, threshold rise
     "input":     0.05,
     "ncascode":  0.10,
 }
-WEAK_FRACTION  = 0.90     # of the largest gm/ID the pair may use
-FINGER_MIN     = 1.25     # um, three metal2 bars over a pair finger
-FINGER_MAX     = 6.0      # um
-FINGER_GRID    = 0.01     # um
-UNIT_WIDTH     = 4.0      # um, mirror and bias unit
-UNIT_LENGTH    = 1.0
-DIODE_WIDTH_N  = 0.42     # um, long vcn diode
-DIODE_WIDTH_P  = 1.0      # um, long vcp diode
-DIODE_LENGTHS  = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
-HEADROOM       = 0.05     # V over the saturation voltage at ss_cold
-BIAS_TOLERANCE = 0.15     # V, diode VGS against its target at tt
-OUTPUT_SWING   = 0.2      # V per side about vcm, the integrator's largest state
-MAX_TAIL_UNITS = 60
+WEAK_FRACTION   = 0.90     # of the largest gm/ID the pair may use
+FINGER_MIN      = 1.25     # um, three metal2 bars over a pair finger
+FINGER_MAX      = 6.0      # um
+FINGER_GRID     = 0.01     # um
+UNIT_WIDTH      = 4.0      # um, mirror and bias unit
+UNIT_LENGTH     = 1.0
+DIODE_WIDTH_N   = 0.42     # um, long vcn diode
+DIODE_WIDTH_P   = 1.0      # um, long vcp diode
+DIODE_LENGTHS   = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
+HEADROOM        = 0.05     # V over the saturation voltage at ss_cold
+BIAS_TOLERANCE  = 0.15     # V, diode VGS against its target at tt
+OUTPUT_SWING    = 0.2      # V per side about vcm, the integrator's largest state
+MAX_TAIL_UNITS  = 60
 SETTLING_CORNER = "ss_hot"
 HEADROOM_CORNER = "ss_cold"
 
@@ -470,7 +470,7 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
     l_pc, w_pc, nf_pc = design["pcascode"]
     l_ps, w_ps, nf_ps = design["source"]
     devices = (
-        # name                kind  w                      l            nf      drain    gate     source  body
+        # name, kind, total W and L in um, fingers, drain, gate, source, body
         Device("mtail",            n, units * UNIT_WIDTH,  UNIT_LENGTH, units,  "tail",  "ibias", "vss",  "vss"),
         Device("min_p",            n, w_in,                l_in,        nf_in,  "nd_p",  "inp",   "tail", "vss"),
         Device("min_n",            n, w_in,                l_in,        nf_in,  "nd_n",  "inn",   "tail", "vss"),
@@ -488,6 +488,7 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
         Device("mbias_vcn_source", p, UNIT_WIDTH,          UNIT_LENGTH, 1,      "vcn",   "vbp",   "vdd",  "vdd"),
         Device("mbias_vcn",        n, DIODE_WIDTH_N,       vcn_length,  1,      "vcn",   "vcn",   "vss",  "vss"),
     )
+
     # operating point of every device at tt
     roles = {"mtail": ("tail", 2 * current), "min_p": ("input", current), "min_n": ("input", current),
              "mncas_p": ("ncascode", current), "mncas_n": ("ncascode", current),
