@@ -75,7 +75,7 @@ The minor findings of the first review are listed below.
    * - M1
      - The ota1 benches had no common-mode loop, so a few percent of current mismatch moves the output common mode by 0.2 V.
      - minor
-     - ota1 brings out its cmfb pin, and the ota bench drives it from an ideal continuous-time CMFB of gain 1000 about vcm. Its output is held between 0 V and vdd, because an unbounded source let the operating point of the sized OTA at ss_hot settle with the outputs at 0.64 V and cmfb at -259 V.
+     - ota1 brings out its cmfb pin, and the ota bench drives it from an ideal continuous-time CMFB of gain 1000 about vcm. Its output is held between 0 V and vdd, because with an unbounded source an operating point of the ota bench at ss_hot, run on the schematic of the first gm/ID sizing, settled with the outputs at 0.64 V and cmfb at -259 V.
      - the ota bench in every `signoff run`, and pytest test_gain_matches_dc_transfer_slope and test_settling_corner_gm_against_the_bench, which holds the output common mode within 5 mV of vcm at ss_hot
    * - M2
      - A settle bench that starts from zero state reads zero error for a railed output.
