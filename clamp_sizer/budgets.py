@@ -14,6 +14,7 @@ from scipy.constants import epsilon_0, k as BOLTZMANN
 from clamp_sizer.mim import CAP_CORNERS, corner_cap, unit_capacitances
 from clamp_sizer.ota import SizingError, limit_of
 from clamp_sizer.spice import corner_header, kit_library, limits_corners, run_deck
+from clamp_sizer.zoom import zoom_quantities
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
 
@@ -80,8 +81,9 @@ def check_spec(spec):
 
 
 def oversampling_ratio(spec):
-    osr = finite("converter.sample_rate", spec.converter.sample_rate) / (
-        2.0 * finite("converter.bandwidth", spec.converter.bandwidth))
+    finite("converter.sample_rate", spec.converter.sample_rate)
+    finite("converter.bandwidth", spec.converter.bandwidth)
+    osr = zoom_quantities(spec).oversampling_ratio
     if not math.isfinite(osr) or osr <= 0:
         raise BudgetError(f"oversampling ratio {osr!r} from converter.sample_rate and bandwidth must be positive")
     return osr
@@ -275,11 +277,11 @@ def noise_units(spec, corners, units):
 # the Cint switch onto the held plate. Each leaves its charge in the
 # integrated state, worth q / Cs at the input, and CDS never sees it. The
 # next stage's switch is not counted because the outputs are taken from the
-# OTA side of the Cint switches (doc/integrator1.rst, section 2).
+# OTA side of the Cint switches (integrator1 rules, section 2).
 #
 # alpha is one half when the gate falls faster than the channel empties
-# through its ends. A tt_mm run of the minimum gate gave the same sigma
-# within 1 % for 0.1 ns and 1 ns falls onto 2 pF, so the edge is fast here.
+# through its ends. Runs of tests/cases/lvt_gate_injection.sp at tt_mm with
+# falls of 0.1 ns and 1 ns gave the same sigma within 1 %, so the edge is fast here.
 #
 # The model takes the drawn W and L, and only the threshold term of the
 # kit's mismatch, which is the only one the kit varies for these devices.

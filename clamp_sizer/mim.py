@@ -73,7 +73,3 @@ def corner_cap(corner):
     if cap not in CAP_CORNERS:
         raise MimError(f"corner {corner.get('name', '?')} has unknown cap {cap!r}")
     return cap
-
-
-def corner_unit(corner, side):
-    return unit_capacitance(side, corner_cap(corner))

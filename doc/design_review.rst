@@ -151,7 +151,7 @@ The findings of the probes made while planning, and the cases of the second revi
      - A minimum lvt gate has 27.3 kOhm at 0.9 V at ss_cold, a time constant of 54.6 ns on 2 pF, and widening it raises the injection mismatch and with it Cs and the OTA current.
      - serious
      - Switch resistance at ss_cold and injection mismatch are solved together before Cs is fixed, with boosted-gate lvt NMOS switches where current or area then fails. At the sized Cs of 3.915 pF, high MiM makes the minimum gate's time constant 121 ns.
-     - pytest test_minimum_lvt_gate_at_ss_cold for the figure; open: the switch sizing and the settling row of integrator1
+     - pytest test_offset_sets_cs_at_the_default for the figure, through the ss_cold run of the budgets; open: the switch sizing and the settling row of integrator1
    * - S3
      - A settling error divided by the settled output instead of the step passes 0.12 % of the step as 0.049 %.
      - serious

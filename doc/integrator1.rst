@@ -16,7 +16,7 @@ The offset bench loads the outputs with the next stage's clocked input switches 
 3. Switches
 -----------
 
-The CDS feedback switch and the Cint switch are sized by solving their on-resistance at ss_cold and their charge-injection mismatch at tt together, before Cs is fixed. A minimum lvt transmission gate (nfet_01v8_lvt 0.42/0.35 and pfet_01v8_lvt 0.84/0.35) has 27.3 kOhm at 0.9 V at ss_cold, where the NMOS is off. With Cs = 2 pF this is a time constant of 54.6 ns, against the 15 ns or less that the 200 ns window leaves beside the OTA's own settling. The figure comes from the pytest case test_minimum_lvt_gate_at_ss_cold. The offset budget with two such gates per side sets Cs at 3.915 pF, where the time constant at ss_cold with high MiM is 121 ns, as `clamp-sizer size specs/integrator1.toml` prints. Widening the gate raises the injection mismatch as the square root of its gate area, so a wider gate needs a larger Cs and more OTA current. Where the current or area limit then fails, these two positions use small lvt NMOS switches with boosted gates.
+The CDS feedback switch and the Cint switch are sized by solving their on-resistance at ss_cold and their charge-injection mismatch at tt together, before Cs is fixed. A minimum lvt transmission gate (nfet_01v8_lvt 0.42/0.35 and pfet_01v8_lvt 0.84/0.35) has 27.3 kOhm at 0.9 V at ss_cold, where the NMOS is off. With Cs = 2 pF this would be a time constant of 54.6 ns, against the 15 ns or less that the 200 ns window leaves beside the OTA's own settling. The resistance comes from the ss_cold run of the offset budget, which the pytest case test_offset_sets_cs_at_the_default holds to 27.3 kOhm. The offset budget with two such gates per side sets Cs at 3.915 pF, where the time constant at ss_cold with high MiM is 121 ns, as `clamp-sizer size specs/integrator1.toml` prints. Widening the gate raises the injection mismatch as the square root of its gate area, so a wider gate needs a larger Cs and more OTA current. Where the current or area limit then fails, these two positions use small lvt NMOS switches with boosted gates.
 
 4. Benches
 ----------

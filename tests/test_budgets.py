@@ -170,7 +170,7 @@ def test_offset_sets_cs_at_the_default(tmp_path, units):
     assert result.offset.passes and all(figure.passes for figure in result.noise)
     assert result.noise_margin >= SPEC.noise.margin and result.offset_margin >= SPEC.offset.margin
 
-    # Ron as in doc/integrator1.rst, section 3, and its time constant on Cs at ss_cold
+    # Ron as in the integrator1 rules, section 3, and its time constant on Cs at ss_cold
     assert result.ron == pytest.approx(27.3e3, rel=0.05)
     assert result.tau == pytest.approx(result.ron * result.cs_units * units["high"])
 

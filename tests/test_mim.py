@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from clamp_sizer.mim import (DECK, DEVICE, FREQUENCY, MimError, corner_cap, corner_unit,
+from clamp_sizer.mim import (DECK, DEVICE, FREQUENCY, MimError, corner_cap,
                              measured_unit, unit_capacitance, unit_capacitances)
 from clamp_sizer.spice import corner_header, kit_library, limits_corners, run_deck
+
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
 SIDE   = 10e-6   # m, the default unit
 
@@ -74,7 +75,7 @@ def test_corner_header_gives_the_same_unit(tmp_path):
     hot = limits_corners(LIMITS)["ff_hot"]
     deck = DECK.format(device=DEVICE, side_um="10", frequency=f"{FREQUENCY:g}")
     figures = run_deck(corner_header(hot) + deck, tmp_path, "mim", expect=("unit_ff",))
-    assert figures["unit_ff"] * 1e-15 == pytest.approx(corner_unit(hot, SIDE), rel=1e-6)
+    assert figures["unit_ff"] * 1e-15 == pytest.approx(unit_capacitance(SIDE, corner_cap(hot)), rel=1e-6)
 
 
 # ---------------------------------------------------------------------------
