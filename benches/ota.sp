@@ -56,6 +56,20 @@ alter @vdd[acmag] = 1
 ac dec 10 1 10k
 let hsupply = mag(v(outp,outn))
 meas ac hsupply_1k find hsupply at=1k
+let acm_supply = mag((v(outp)+v(outn))/2)
+meas ac acm_supply_1k find acm_supply at=1k
+
+* The common-mode gain shows that the supply stimulus reached the cell. Only a
+* finite x gives x - x = 0, and a NaN or a missing vector compares false in
+* ngspice, so a zero, an infinity, a NaN and a failed measure all take the else
+* branch. Its error line and its exit code each void the run, before psrr_db.
+if acm_supply_1k > 0 and acm_supply_1k - acm_supply_1k = 0
+  let acm_supply_db = 20*log10(acm_supply_1k)
+  print acm_supply_db
+else
+  echo Error: the supply stimulus did not reach ota1 (common-mode gain $&acm_supply_1k)
+  quit 1
+end
 
 * a symmetric netlist has no supply-to-differential path, so the figure is capped at 120 dB
 let adm_keep = ac1.adm_1k

@@ -18,7 +18,7 @@ from clamp_sizer.zoom import zoom_quantities
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
 
-# Corners named by the plan for each switch limit (architecture 3.3)
+# Corner of each switch limit
 MISMATCH_CORNER = "tt"
 CHARGE_CORNER   = "ff_hot"
 RON_CORNER      = "ss_cold"
@@ -132,48 +132,19 @@ def cint_units(cs_units, cs_over_cint):
 # Noise
 # ---------------------------------------------------------------------------
 #
-# Equations of architecture 4.2, per side unless marked
+# Equations of the integrator datasheet, section 5. Per side, then
+# differential over both sides and reduced to the band by OSR.
 #
-#   k       Boltzmann constant
-#   T       corner temperature, K
-#   OSR     oversampling ratio                     = fs / (2 BW)
-#   m       MiM factor of the corner               = unit(corner cap) / unit(nom)
-#   Cs      sampling capacitor at the corner       = ns unit(corner cap)
-#   Cint    integration capacitor at the corner    = ni unit(corner cap)
-#   Cp      parasitic at the virtual ground        = input_parasitic, fixed
-#   Ccmfb   CMFB capacitors on one output          = cmfb_load m
-#   Cnext   next stage's sampling load             = next_stage_load, fixed, on in phi2 only
-#   Cload   output load in phi2                    = Cnext + Ccmfb
-#   Cphi1   OTA load in unity feedback in phi1     = Cs + Cp + Ccmfb
-#   beta    feedback factor in phi2                = Cint / (Cint + Cs + Cp)
-#   CLeff   effective load in phi2                 = Cload + Cint (Cs + Cp) / (Cint + Cs + Cp)
-#   gamma   channel noise coefficient              = 2/3
-#   nf      OTA noise excess factor                = 1.5
+#   v2sw  = 2 kT / Cs                                             switch kT/C, both phases
+#   v2ota = gamma nf kT (1/Cphi1 + beta/CLeff) (1 + Cp/Cs)^2     OTA, both phases
+#   vn    = sqrt(2 (v2sw + v2ota) / OSR / (1 - shares))
 #
-#   switch kT/C of phi1 and phi2                   v2sw  = 2 kT / Cs
-#   OTA white noise sampled in phi1 and phi2       v2ota = gamma nf kT (1/Cphi1 + beta/CLeff) (1 + Cp/Cs)^2
-#   in band, differential over both sides          v2th  = 2 (v2sw + v2ota) / OSR
-#   CMFB and bias, flicker and scatter shares      v2n   = v2th / (1 - s_cmfb - s_flicker - s_scatter)
-#   met when                                       vn   <= target (1 - margin)
-#
-# Cint floats on its held plate in phi1 and the next stage samples in phi2,
-# so neither loads the OTA in phi1. The CMFB capacitors are MiM units
-# (architecture 3.4) and follow the corner, while Cp and the next stage's
-# load are held at their nominal values as the plan states.
-#
-# gamma is the long-channel value in saturation. The pair runs near weak
-# inversion, where the value is n/2, 0.65 at n = 1.3. nf is 1 + gm_source /
-# gm_input of the ota1 first cut, for which an operating point of
-# benches/ota.sp gave gm_source / gm_input = 0.47 at tt and 0.51 at ff_hot.
-#
-# The model leaves out the cascode and tail devices of the OTA, the filtering
-# of the phi2 switch noise by the OTA bandwidth, the noise of the DAC levels
-# and of vcm, clock jitter, and the next stage's noise referred back through
-# the integrator gain. CMFB and bias noise, 1/f noise after CDS and the
-# scatter of the bench's estimate are fixed shares of the power, not models.
+# nf is 1 + gm_source / gm_input of the sized OTA at each corner. Until
+# the OTA is sized it is taken as INITIAL_EXCESS, the case of sources as
+# strong as the pair, which their lower gm/ID keeps them under.
 
-GAMMA  = 2.0 / 3.0
-EXCESS = 1.5
+GAMMA          = 2.0 / 3.0
+INITIAL_EXCESS = 2.0
 
 
 @dataclass(frozen=True)
@@ -196,7 +167,7 @@ def switch_noise(kelvin, cs, osr):
     return 2.0 * (2.0 * BOLTZMANN * kelvin / cs) / osr
 
 
-def ota_noise(kelvin, cs, cint, cp, ccmfb, cnext, osr, gamma=GAMMA, excess=EXCESS):
+def ota_noise(kelvin, cs, cint, cp, ccmfb, cnext, osr, excess, gamma=GAMMA):
     cphi1 = cs + cp + ccmfb
     beta  = cint / (cint + cs + cp)
     cleff = cnext + ccmfb + cint * (cs + cp) / (cint + cs + cp)
@@ -208,10 +179,12 @@ def noise_limit(spec):
     return spec.noise.target * (1.0 - spec.noise.margin)
 
 
-def noise_at(spec, corner, units, cs_count, cint_count):
+def noise_at(spec, corner, units, cs_count, cint_count, excess=INITIAL_EXCESS):
     check_spec(spec)
     check_units(units)
     name, kelvin = corner_name(corner), corner_kelvin(corner)
+    if not finite(f"noise excess at {name}", excess) >= 1:
+        raise BudgetError(f"the OTA noise excess at {name}, {excess!r}, is below 1")
     unit  = units[corner_cap(corner)]
     scale = unit / units["nom"]
     cs, cint = cs_count * unit, cint_count * unit
@@ -223,16 +196,27 @@ def noise_at(spec, corner, units, cs_count, cint_count):
     ccmfb = integrator.cmfb_load * scale
     switch = switch_noise(kelvin, cs, osr)
     ota    = ota_noise(kelvin, cs, cint, integrator.input_parasitic, ccmfb,
-                       integrator.next_stage_load, osr)
+                       integrator.next_stage_load, osr, excess)
     total  = math.sqrt((switch + ota) / (1.0 - noise_shares(spec)))
     return NoiseCorner(name, kelvin, cs, cint, switch, ota, total, noise_limit(spec))
 
 
-def noise_corners(spec, corners, units, cs_count, cint_count):
+# excess maps corner names to the OTA's noise excess, None for the initial one
+def noise_corners(spec, corners, units, cs_count, cint_count, excess=None):
     corners = list(corners.values()) if isinstance(corners, dict) else list(corners)
     if not corners:
         raise BudgetError("no corners to evaluate the noise at")
-    return tuple(noise_at(spec, corner, units, cs_count, cint_count) for corner in corners)
+    return tuple(noise_at(spec, corner, units, cs_count, cint_count, corner_excess(excess, corner))
+                 for corner in corners)
+
+
+def corner_excess(excess, corner):
+    if excess is None:
+        return INITIAL_EXCESS
+    name = corner_name(corner)
+    if name not in excess:
+        raise BudgetError(f"the OTA noise excess has no corner {name}")
+    return excess[name]
 
 
 # ties go to the corner listed first
@@ -246,9 +230,10 @@ def worst_noise(figures):
     return worst
 
 
-def noise_units(spec, corners, units):
+def noise_units(spec, corners, units, excess=None):
     for count in range(1, MOST_UNITS + 1):
-        figures = noise_corners(spec, corners, units, count, cint_units(count, spec.integrator.cs_over_cint))
+        figures = noise_corners(spec, corners, units, count, cint_units(count, spec.integrator.cs_over_cint),
+                                excess)
         if all(figure.passes for figure in figures):
             return count
     raise BudgetError(f"no Cs up to {MOST_UNITS} units meets the noise target")
@@ -258,38 +243,17 @@ def noise_units(spec, corners, units):
 # Offset
 # ---------------------------------------------------------------------------
 #
-# Equations, with the kit's parameters read from its models_global.spice
+# Equations of the integrator datasheet, section 5, with Avt and tox read
+# from the kit's models_global.spice.
 #
-#   Avt,x   threshold matching of one device       = sw_mm_vth0_<device>, sigma(dVth) = Avt / sqrt(W L)
-#   Cox     gate capacitance per area              = 3.9 eps0 / sw_tox_lv_nom
-#   alpha   share of the channel charge that lands on the held node = 1/2
-#   sigq    charge mismatch of one gate            = alpha Cox sqrt(Avt,n^2 Wn Ln + Avt,p^2 Wp Lp)
-#   nsw     switches per side that open on integrated charge = 2
-#   Cs,tt   Cs at the mismatch corner              = ns unit(nom)
-#   vinj    injection offset, 3 sigma              = 3 sqrt(2 nsw) sigq / Cs,tt
-#   Voff    OTA pair offset, 3 sigma               = 3 sqrt(2) Avt,pair / sqrt(Wpair Lpair)
-#   A       minimum OTA gain                       = 10^(gain row min / 20)
-#   vota    OTA offset after CDS                   = Voff / A
-#   met when vota <= sqrt(ota_share) target (1 - margin)
-#        and vinj <= sqrt(1 - ota_share) target (1 - margin)
+#   sigq  = alpha Cox sqrt(Avt,n^2 Wn Ln + Avt,p^2 Wp Lp)        one gate
+#   vinj  = 3 sqrt(2 nsw) sigq / Cs                               both sides, nsw per side
+#   vota  = 3 sqrt(2) Avt,pair / sqrt(Wpair Lpair) / A            after CDS
+#   met when vota <= sqrt(ota_share) limit and vinj <= sqrt(1 - ota_share) limit
 #
-# The nsw switches are the CDS feedback switch onto the virtual ground and
-# the Cint switch onto the held plate. Each leaves its charge in the
-# integrated state, worth q / Cs at the input, and CDS never sees it. The
-# next stage's switch is not counted because the outputs are taken from the
-# OTA side of the Cint switches (integrator1 rules, section 2).
-#
-# alpha is one half when the gate falls faster than the channel empties
-# through its ends. Runs of tests/cases/lvt_gate_injection.sp at tt_mm with
-# falls of 0.1 ns and 1 ns gave the same sigma within 1 %, so the edge is fast here.
-#
-# The model takes the drawn W and L, and only the threshold term of the
-# kit's mismatch, which is the only one the kit varies for these devices.
-# It leaves out the kit's length and width factors on the nfet_01v8
-# threshold (1.10 for a 20/0.5 device), the offset of the OTA's PMOS sources
-# and cascodes, and the signal dependence of the injected charge, which
-# gives a gain error and not an offset. The mean injected charge is equal on
-# both sides and moves only the common mode.
+# alpha is one half for an edge faster than the channel empties. Runs of
+# tests/cases/lvt_gate_injection.sp at tt_mm with falls of 0.1 ns and 1 ns
+# gave the same sigma within 1 %.
 
 SWITCHES_PER_SIDE = 2
 SPLIT             = 0.5
@@ -408,14 +372,10 @@ def offset_units(spec, unit, charge_sigma, pair, gain):
         raise BudgetError(f"the OTA offset after CDS, {figures.ota * 1e6:.2f} uV at 3 sigma, exceeds its "
                           f"share of {figures.ota_limit * 1e6:.2f} uV, which Cs cannot fix")
 
-    # closed form, then stepped to the least whole count
-    needed = SIGMAS * math.sqrt(2.0 * SWITCHES_PER_SIDE) * charge_sigma / figures.injection_limit
-    count  = max(1, math.floor(needed / unit))
-    while not offset_at(spec, count * unit, charge_sigma, pair, gain).passes:
-        count += 1
-    while count > 1 and offset_at(spec, (count - 1) * unit, charge_sigma, pair, gain).passes:
-        count -= 1
-    return count
+    for count in range(1, MOST_UNITS + 1):
+        if offset_at(spec, count * unit, charge_sigma, pair, gain).passes:
+            return count
+    raise BudgetError(f"no Cs up to {MOST_UNITS} units meets the offset target")
 
 
 # ---------------------------------------------------------------------------
@@ -512,14 +472,14 @@ class CsResult:
     charge_step:     float   # V, mean charge on Cs at CHARGE_CORNER
 
 
-def size_cs(spec, limits=LIMITS, pair_area=None, gate=MINIMUM_GATE, folder=None):
+def size_cs(spec, limits=LIMITS, pair_area=None, excess=None, gate=MINIMUM_GATE, folder=None):
     check_spec(spec)
     corners = limits_corners(limits)
     units   = unit_capacitances(spec.capacitor.unit_side)
     ratio   = spec.integrator.cs_over_cint
 
     # noise need
-    noise_count = noise_units(spec, corners, units)
+    noise_count = noise_units(spec, corners, units, excess)
 
     # offset need
     typical = named_corner(corners, MISMATCH_CORNER)
@@ -537,7 +497,7 @@ def size_cs(spec, limits=LIMITS, pair_area=None, gate=MINIMUM_GATE, folder=None)
         set_by = "noise" if noise_count > offset_count else "offset"
     integration = cint_units(count, ratio)
 
-    noise  = noise_corners(spec, corners, units, count, integration)
+    noise  = noise_corners(spec, corners, units, count, integration, excess)
     worst  = worst_noise(noise)
     offset = offset_at(spec, count * unit_tt, sigma, pair, gain)
 

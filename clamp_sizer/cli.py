@@ -3,11 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from clamp_sizer.budgets import BudgetError
 from clamp_sizer.gmid import OutOfRange, TableError
+from clamp_sizer.layout.magic import MagicError
+from clamp_sizer.layout.ota1 import LayoutError
 from clamp_sizer.mim import MimError
 from clamp_sizer.ota import SizingError
 from clamp_sizer.spec import SpecError
@@ -15,14 +18,34 @@ from clamp_sizer.spice import SpiceError
 
 LIMITS = "signoff/integrator1.limits.toml"
 ERRORS = (SpecError, SizingError, BudgetError, MimError, TableError, OutOfRange, SpiceError,
-          FileNotFoundError)
+          MagicError, LayoutError, FileNotFoundError)
 
+
+# ---------------------------------------------------------------------------
+# Outputs
+# ---------------------------------------------------------------------------
+
+# Everything that make test or signoff run could judge
+def built_outputs(build_dir):
+    build_dir = Path(build_dir)
+    return ([build_dir / "netlist" / "ota1.spice", build_dir / "gds" / "ota1.gds"]
+            + sorted((build_dir / "layout").glob("*.mag")))
+
+
+def remove(paths):
+    for path in paths:
+        Path(path).unlink(missing_ok=True)
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
 
 def size(args):
-    from clamp_sizer.design import size_design, sizing_table, write_design
+    from clamp_sizer.design import design_path, size_design, sizing_table, write_design
     build = Path(args.build)
-    target = build / "design" / f"{Path(args.spec).stem}.toml"
-    target.unlink(missing_ok=True)
+    target = design_path(build)
+    remove([target] + built_outputs(build))
     design = size_design(args.spec, args.limits, build / "gmid", workers=args.workers)
     print(sizing_table(design))
     print(f"wrote {write_design(design, args.spec, target)}")
@@ -30,17 +53,37 @@ def size(args):
 
 
 def build(args):
-    from clamp_sizer.design import read_design
+    from clamp_sizer.design import design_path, read_design
     from clamp_sizer.generators.ota1 import write_netlist
     build_dir = Path(args.build)
-    sizes = read_design(args.design)
+    design = Path(args.design) if args.design else design_path(build_dir)
     netlist = build_dir / "netlist" / "ota1.spice"
-    write_netlist(sizes, netlist)
+    partial = netlist.with_suffix(".partial")
+    remove(built_outputs(build_dir))
+
+    # the netlist lands only once the layout beside it is drawn
+    try:
+        sizes = read_design(design)
+        write_netlist(sizes, partial)
+        if not args.netlist_only:
+            from clamp_sizer.layout.ota1 import build_layout
+            print(f"wrote {build_layout(sizes, build_dir)}")
+        os.replace(partial, netlist)
+    except BaseException:
+        remove([partial] + built_outputs(build_dir))
+        raise
     print(f"wrote {netlist}")
-    if not args.netlist_only:
-        from clamp_sizer.layout.ota1 import build_layout
-        print(f"wrote {build_layout(sizes, build_dir)}")
     return 0
+
+
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
 
 
 def main(argv=None):
@@ -51,11 +94,11 @@ def main(argv=None):
     size_parser.add_argument("spec", help="specification file, e.g. specs/integrator1.toml")
     size_parser.add_argument("--limits", default=LIMITS, help="locked limits with the corners")
     size_parser.add_argument("--build", default="build", help="build folder")
-    size_parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
+    size_parser.add_argument("--workers", type=positive_count, default=None, help="ngspice runs at once")
     size_parser.set_defaults(run=size)
 
     build_parser = commands.add_parser("build", help="write the netlist and layout of ota1")
-    build_parser.add_argument("--design", default="build/design/integrator1.toml")
+    build_parser.add_argument("--design", default=None, help="design file, by default the one in the build folder")
     build_parser.add_argument("--build", default="build", help="build folder")
     build_parser.add_argument("--netlist-only", action="store_true")
     build_parser.set_defaults(run=build)

@@ -10,13 +10,18 @@ from pathlib import Path
 from clamp_sizer.budgets import INITIAL_PAIR_AREA, size_cs
 from clamp_sizer.gmid import load_tables
 from clamp_sizer.mim import corner_cap, unit_capacitances
-from clamp_sizer.ota import Device, OtaSizes, SizingError, size_ota
+from clamp_sizer.ota import Device, OtaSizes, SizingError, check_devices, size_ota
 from clamp_sizer.spec import load_spec
 from clamp_sizer.spice import limits_corners
 from clamp_sizer.zoom import zoom_quantities
 
 MAX_ROUNDS = 4
 FORMAT     = 1
+BLOCK      = "integrator1"
+
+# The one name of the design file, which size writes and build reads
+def design_path(build_dir):
+    return Path(build_dir) / "design" / f"{BLOCK}.toml"
 
 
 @dataclass(frozen=True)
@@ -32,8 +37,8 @@ class Design:
 # Sizing
 # ---------------------------------------------------------------------------
 #
-# Cs depends on the pair's offset and the OTA on Cs, so the two are sized in
-# turn until Cs and the pair area no longer change.
+# Cs depends on the pair's offset and the OTA's noise excess, and the OTA on
+# Cs, so the two are sized in turn until Cs and the pair no longer change.
 
 def size_design(spec_path, limits_path, cache_dir, workers=None):
     spec = load_spec(spec_path)
@@ -42,16 +47,17 @@ def size_design(spec_path, limits_path, cache_dir, workers=None):
     units = unit_capacitances(spec.capacitor.unit_side)
     mim = {name: units[corner_cap(corner)] / units["nom"] for name, corner in corners.items()}
 
-    pair_area = INITIAL_PAIR_AREA
+    pair_area, excess = INITIAL_PAIR_AREA, None
     previous = None
     for rounds in range(1, MAX_ROUNDS + 1):
-        cs = size_cs(spec, limits_path, pair_area=pair_area)
+        cs = size_cs(spec, limits_path, pair_area=pair_area, excess=excess)
         ota = size_ota(spec, cs, tables, corners, mim, limits_path)
         pair = ota.device("min_p")
         pair_area = pair.w * pair.l * 1e-12
+        excess = {name: figures["noise_excess"] for name, figures in ota.notes["predictions"].items()}
         state = (cs.cs_units, cs.cint_units, pair.w, pair.l)
         if state == previous:
-            return Design(Path(spec_path).stem, spec, cs, ota, rounds)
+            return Design(BLOCK, spec, cs, ota, rounds)
         previous = state
     raise SizingError(f"Cs and the OTA did not settle in {MAX_ROUNDS} rounds")
 
@@ -141,14 +147,22 @@ def read_design(path):
         raise SizingError(f"{path} has format {data.get('format')}, not {FORMAT}")
     try:
         ota = data["ota"]
-        devices = tuple(Device(name=entry["name"], kind=entry["kind"], w=float(entry["w"]),
-                               l=float(entry["l"]), nf=int(entry["nf"]), drain=entry["drain"],
+        devices = tuple(Device(name=entry["name"], kind=entry["kind"], w=number(entry, "w"),
+                               l=number(entry, "l"), nf=entry["nf"], drain=entry["drain"],
                                gate=entry["gate"], source=entry["source"], body=entry["body"])
                         for entry in ota["device"])
-        return OtaSizes(devices=devices, ibias_ua=float(ota["ibias_ua"]),
-                        notes={"predictions": ota.get("prediction", {})})
+        ibias = number(ota, "ibias_ua")
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path} lacks or garbles {error}") from error
+    return OtaSizes(devices=check_devices(devices, path), ibias_ua=ibias,
+                    notes={"predictions": ota.get("prediction", {})})
+
+
+def number(entry, key):
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{key} = {value!r}, which is not a number")
+    return float(value)
 
 
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import hashlib
+import io
 import json
 import math
 import os
@@ -17,8 +18,8 @@ from scipy.interpolate import RegularGridInterpolator
 
 from clamp_sizer.spice import SpiceError, corner_header, deck_files, kit_spinit, limits_corners, run_deck
 
-# the table layout is part of the cache key
-FORMAT  = 1
+# the layout of table and key file is part of the cache key
+FORMAT  = 2
 COLUMNS = ("id_w", "gm_id", "gds_id", "cgg_w", "ft")
 RAW     = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo")
 UNITS   = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "cgg_w": "F/um", "ft": "Hz"}
@@ -244,13 +245,23 @@ def write_table(table, path, parts):
     np.savez_compressed(scratch, device=np.array(table.device), corner=np.array(table.corner),
                         vgs=table.vgs, vds=table.vds, length=table.length, key=np.array(table.key),
                         **table.columns)
+    contents = scratch.read_bytes()
     os.replace(scratch, path)
 
     # the key file is written last and marks the table complete
     record = path.with_suffix(".json")
     scratch = path.with_name(path.stem + ".partial.json")
-    scratch.write_text(json.dumps({"key": table.key, "parts": parts}, indent=1, sort_keys=True) + "\n")
+    stored = {"key": table.key, "parts": parts,
+              "table": {"bytes": len(contents), "sha256": hashlib.sha256(contents).hexdigest()}}
+    scratch.write_text(json.dumps(stored, indent=1, sort_keys=True) + "\n")
     os.replace(scratch, record)
+
+
+def table_of(contents):
+    with np.load(io.BytesIO(contents), allow_pickle=False) as data:
+        arrays = {name: data[name] for name in ("device", "corner", "vgs", "vds", "length", "key") + COLUMNS}
+    return Table(str(arrays["device"]), str(arrays["corner"]), arrays["vgs"], arrays["vds"], arrays["length"],
+                 {name: arrays[name] for name in COLUMNS}, key=str(arrays["key"]))
 
 
 def read_table(path):
@@ -258,12 +269,56 @@ def read_table(path):
     if not path.is_file():
         raise TableError(f"no table file {path}")
     try:
-        with np.load(path, allow_pickle=False) as data:
-            arrays = {name: data[name] for name in ("device", "corner", "vgs", "vds", "length", "key") + COLUMNS}
+        return table_of(path.read_bytes())
     except Exception as error:
         raise TableError(f"table file {path} is unreadable: {error}") from None
-    return Table(str(arrays["device"]), str(arrays["corner"]), arrays["vgs"], arrays["vds"], arrays["length"],
-                 {name: arrays[name] for name in COLUMNS}, key=str(arrays["key"]))
+
+
+def read_record(record):
+    try:
+        stored = json.loads(record.read_text())
+    except OSError as error:
+        raise TableError(f"its key file is unreadable ({error})") from None
+    except ValueError as error:
+        raise TableError(f"its key file is garbled ({error})") from None
+    try:
+        key, size, digest = stored["key"], stored["table"]["bytes"], stored["table"]["sha256"]
+    except (KeyError, TypeError, IndexError):
+        raise TableError("its key file is garbled (no key or no table hash)") from None
+    if not (isinstance(key, str) and isinstance(size, int) and isinstance(digest, str)):
+        raise TableError("its key file is garbled (a key or table hash of the wrong type)")
+    return key, size, digest
+
+
+# A table is used only when its key file names the current key and the table
+# file holds the bytes whose hash that key file records. Otherwise the reason
+# is returned, or None for a table that was never written.
+def cached_table(path, device, corner, key):
+    record = path.with_suffix(".json")
+    if not record.exists():
+        return None, ("its key file is missing" if path.exists() else None)
+    try:
+        stored_key, size, digest = read_record(record)
+    except TableError as error:
+        return None, str(error)
+    if stored_key != key:
+        return None, "the cache key has changed"
+    if not path.is_file():
+        return None, "the table file is missing"
+
+    try:
+        contents = path.read_bytes()
+    except OSError as error:
+        return None, f"the table file is unreadable ({error})"
+    if len(contents) != size or hashlib.sha256(contents).hexdigest() != digest:
+        return None, f"the table file does not match its key file ({len(contents)} bytes, {size} recorded)"
+    try:
+        table = table_of(contents)
+    except Exception as error:
+        return None, f"the table file is unreadable ({error})"
+    if table.key != key or (table.device, table.corner) != (device, corner):
+        return None, f"the table file holds {table.device} at {table.corner} under another key"
+    return table, None
 
 
 # ---------------------------------------------------------------------------
@@ -398,44 +453,37 @@ def load_tables(limits_path, cache_dir="build/gmid", workers=None, sweep=SWEEP, 
         if name not in limits:
             raise KeyError(f"{limits_path} has no corner {name}")
 
-    # keys
+    # keys and cached tables
     cache_dir.mkdir(parents=True, exist_ok=True)
     version = ngspice_version()
     digests = {}
     key_folder = cache_dir / "runs" / "worker-1"
-    jobs, cached = [], []
+    jobs, tables = [], {}
     for device in sweep["devices"]:
         part = device_sweep(sweep, device)
         for name in names:
             corner = limits[name]
             parts  = key_parts(part, corner, key_folder, version, digests)
             path   = table_path(cache_dir, device, name)
-            record = path.with_suffix(".json")
-            stored = None
-            if record.is_file():
-                try:
-                    stored = json.loads(record.read_text())["key"]
-                except (ValueError, KeyError, TypeError) as error:
-                    raise TableError(f"key file {record} is unreadable: {error}") from None
-            if stored == key_of(parts):
-                cached.append((device, name, path, stored))
-            else:
-                jobs.append((part, corner, path, parts))
+            table, reason = cached_table(path, device, name, key_of(parts))
+            if table is not None:
+                tables[device, name] = table
+                continue
+            if reason is not None:
+                print(f"gm/ID table {path} swept again, {reason}", file=sys.stderr)
+            jobs.append((part, corner, path, parts))
 
     # build
     if jobs:
         build_tables(jobs, cache_dir, min(workers, len(jobs)))
 
-    # read
-    tables = {}
+    # read back
     for part, corner, path, parts in jobs:
-        cached.append((part["device"], corner["name"], path, key_of(parts)))
-    for device, name, path, key in cached:
-        table = read_table(path)
-        if table.key != key or (table.device, table.corner) != (device, name):
-            raise TableError(f"table file {path} holds {table.device} at {table.corner} with key "
-                             f"{table.key[:12]}, which its key file does not name")
-        tables[device, name] = table
+        table, reason = cached_table(path, part["device"], corner["name"], key_of(parts))
+        if table is None:
+            raise TableError(f"table file {path} was just swept and does not read back, "
+                             f"{reason or 'no file was written'}")
+        tables[part["device"], corner["name"]] = table
     ordered = {(device, name): tables[device, name] for device in sweep["devices"] for name in names}
     built = [(part["device"], corner["name"]) for part, corner, _, _ in jobs]
     return Tables(ordered, built, cache_dir)

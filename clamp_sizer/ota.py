@@ -8,6 +8,7 @@ import math
 import tomllib
 from dataclasses import dataclass, field, replace
 
+from clamp_sizer.gmid import OutOfRange
 from clamp_sizer.zoom import zoom_quantities
 
 NFET = "nfet_01v8"
@@ -16,6 +17,14 @@ PFET = "pfet_01v8"
 
 class SizingError(ValueError):
     pass
+
+
+# A candidate that misses, with how near it came (1 meets)
+class Shortfall(SizingError):
+
+    def __init__(self, message, reached):
+        super().__init__(message)
+        self.reached = reached
 
 
 # ---------------------------------------------------------------------------
@@ -88,17 +97,84 @@ WEAK_FRACTION   = 0.90     # of the largest gm/ID the pair may use
 FINGER_MIN      = 1.25     # um, three metal2 bars over a pair finger
 FINGER_MAX      = 6.0      # um
 FINGER_GRID     = 0.01     # um
-UNIT_WIDTH      = 4.0      # um, mirror and bias unit
+UNIT_DENSITY    = 0.5      # uA/um, mirror and bias unit at ibias
 UNIT_LENGTH     = 1.0
 DIODE_WIDTH_N   = 0.42     # um, long vcn diode
 DIODE_WIDTH_P   = 1.0      # um, long vcp diode
 DIODE_LENGTHS   = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
+VCN_MULTIPLES   = (1, 2, 3, 4) # vcn branch current in units of ibias
 HEADROOM        = 0.05     # V over the saturation voltage at ss_cold
 BIAS_TOLERANCE  = 0.15     # V, diode VGS against its target at tt
 OUTPUT_SWING    = 0.2      # V per side about vcm, the integrator's largest state
 MAX_TAIL_UNITS  = 60
 SETTLING_CORNER = "ss_hot"
 HEADROOM_CORNER = "ss_cold"
+
+# Drawable ranges, um
+FINGER_RANGE    = (0.42, 20.0)
+LENGTH_RANGE    = (0.15, 10.0)
+FINGERS_RANGE   = (1, 64)
+
+
+# ---------------------------------------------------------------------------
+# Topology
+# ---------------------------------------------------------------------------
+
+TOPOLOGY = (
+    #  name                kind  drain    gate     source  body
+    ("mtail",              NFET, "tail",  "ibias", "vss",  "vss"),
+    ("min_p",              NFET, "nd_p",  "inp",   "tail", "vss"),
+    ("min_n",              NFET, "nd_n",  "inn",   "tail", "vss"),
+    ("mncas_p",            NFET, "outn",  "vcn",   "nd_p", "vss"),
+    ("mncas_n",            NFET, "outp",  "vcn",   "nd_n", "vss"),
+    ("mpcas_p",            PFET, "outn",  "vcp",   "pd_p", "vdd"),
+    ("mpcas_n",            PFET, "outp",  "vcp",   "pd_n", "vdd"),
+    ("mpsrc_p",            PFET, "pd_p",  "cmfb",  "vdd",  "vdd"),
+    ("mpsrc_n",            PFET, "pd_n",  "cmfb",  "vdd",  "vdd"),
+    ("mbias_ref",          NFET, "ibias", "ibias", "vss",  "vss"),
+    ("mbias_vcp_sink",     NFET, "vcp",   "ibias", "vss",  "vss"),
+    ("mbias_vcp",          PFET, "vcp",   "vcp",   "vdd",  "vdd"),
+    ("mbias_vbp_sink",     NFET, "vbp",   "ibias", "vss",  "vss"),
+    ("mbias_vbp",          PFET, "vbp",   "vbp",   "vdd",  "vdd"),
+    ("mbias_vcn_source",   PFET, "vcn",   "vbp",   "vdd",  "vdd"),
+    ("mbias_vcn",          NFET, "vcn",   "vcn",   "vss",  "vss"),
+)
+KINDS = {name: kind for name, kind, *_ in TOPOLOGY}
+
+
+def devices_from(sizes):
+    return tuple(Device(name, kind, *sizes[name], drain, gate, source, body)
+                 for name, kind, drain, gate, source, body in TOPOLOGY)
+
+
+def check_devices(devices, source):
+    names = [device.name for device in devices]
+    missing = sorted(set(KINDS) - set(names))
+    unknown = sorted(set(names) - set(KINDS))
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if missing or unknown or repeated:
+        parts = [f"{label} {', '.join(found)}" for label, found in
+                 (("lacks", missing), ("has unknown devices", unknown), ("repeats", repeated)) if found]
+        raise SizingError(f"{source} {'; '.join(parts)}")
+    for device in devices:
+        label = f"{source} device {device.name}"
+        if device.kind != KINDS[device.name]:
+            raise SizingError(f"{label} has kind {device.kind!r}, not {KINDS[device.name]}")
+        if isinstance(device.nf, bool) or not isinstance(device.nf, int) \
+                or not FINGERS_RANGE[0] <= device.nf <= FINGERS_RANGE[1]:
+            raise SizingError(f"{label} has nf = {device.nf!r}, outside {FINGERS_RANGE[0]} to {FINGERS_RANGE[1]}")
+        if not (math.isfinite(device.l) and LENGTH_RANGE[0] <= device.l <= LENGTH_RANGE[1]):
+            raise SizingError(f"{label} has l = {device.l!r} um, outside {LENGTH_RANGE[0]} to {LENGTH_RANGE[1]} um")
+        finger = device.w / device.nf
+        if not (math.isfinite(device.w) and FINGER_RANGE[0] <= finger + 1e-9
+                and finger <= FINGER_RANGE[1] + 1e-9):
+            raise SizingError(f"{label} has w = {device.w!r} um over {device.nf} fingers, a finger outside "
+                              f"{FINGER_RANGE[0]} to {FINGER_RANGE[1]} um")
+    return devices
+
+
+def unit_width(ibias):
+    return round(FINGER_GRID * math.ceil(ibias * 1e6 / UNIT_DENSITY / FINGER_GRID - 1e-9), 3)
 
 
 # ---------------------------------------------------------------------------
@@ -135,9 +211,17 @@ class Load:
     gm_need:  float   # S
 
 
+SETTLING_KEYS = "settling.window, settling.linear_share and settling.error"
+
+
 def settling_tau(spec):
     s = spec.settling
-    return s.window * s.linear_share / math.log(1.0 / s.error)
+    if not 0 < s.error < 1:
+        raise SizingError(f"settling.error of {s.error!r} must lie between 0 and 1")
+    tau = s.window * s.linear_share / math.log(1.0 / s.error)
+    if not (math.isfinite(tau) and tau > 0):
+        raise SizingError(f"{SETTLING_KEYS} give a settling time constant of {tau!r} s, which must be positive")
+    return tau
 
 
 def settling_load(spec, cs, cint, mim_factor):
@@ -148,7 +232,19 @@ def settling_load(spec, cs, cint, mim_factor):
     c_eff = (integrator.next_stage_load + integrator.cmfb_load * mim_factor
              + cint * (cs + cp) / (cint + cs + cp))
     gm_need = c_eff / (beta * settling_tau(spec)) * (1.0 + spec.settling.gm_margin)
+    if not (math.isfinite(gm_need) and gm_need > 0):
+        raise SizingError(f"the settling gm need of {gm_need!r} S from Cs {cs!r} F and Cint {cint!r} F "
+                          "must be positive")
     return Load(beta, c_eff, gm_need)
+
+
+def check_settling(spec, predictions):
+    limit = 100.0 * spec.settling.error
+    for corner, figures in predictions.items():
+        error = figures["settling_pct"]
+        if not (math.isfinite(error) and error <= limit):
+            raise SizingError(f"the predicted settling error at {corner}, {error:.4g} %, exceeds the "
+                              f"{limit:g} % of settling.error")
 
 
 # ---------------------------------------------------------------------------
@@ -234,6 +330,7 @@ def bisect_width(low, high, wide_enough):
 
 def size_pair(spec, tables, corners, loads, length):
     hot = tables.get(NFET, SETTLING_CORNER)
+    cold = tables.get(NFET, HEADROOM_CORNER)
     vds = VDS["input"]
     weak_vgs = vgs_for_gm_id(hot, WEAK_FRACTION * largest_gm_id(hot, vds, length), vds, length)
     weak_id_w = hot.lookup("id_w", weak_vgs, vds, length)
@@ -243,6 +340,8 @@ def size_pair(spec, tables, corners, loads, length):
     id_w_curve = hot.lookup("id_w", hot.vgs, vds, length)
     cgg_per_current = hot.lookup("cgg_w", hot.vgs, vds, length) / id_w_curve
 
+    closest = (0.0, f"no tail current up to {MAX_TAIL_UNITS} units that keeps the pair's Cgg within "
+                    "integrator.input_parasitic and the tail in saturation at ss_cold")
     for units in range(1, MAX_TAIL_UNITS + 1):
         current = units * spec.ota.ibias / 2.0
         allowed = cgg_per_current * current <= spec.integrator.input_parasitic
@@ -251,15 +350,33 @@ def size_pair(spec, tables, corners, loads, length):
         least_id_w = max(weak_id_w, float(id_w_curve[allowed.argmax()]))
         narrowest, widest = current / strong_id_w, current / least_id_w
 
-        def meets_gm(width):
+        # the pair's VGS at ss_cold leaves the tail its saturation voltage
+        tail = operating_point(cold, 2 * current, units * unit_width(spec.ota.ibias), UNIT_LENGTH, VDS["tail"])
+        vgs_limit = spec.converter.vcm - BODY["input"] - (2.0 / tail["gm_id"] + HEADROOM)
+
+        def leaves_tail(width):
+            try:
+                return operating_point(cold, current, width, length, vds)["vgs"] <= vgs_limit
+            except OutOfRange:
+                return False
+
+        def reached(width):
             points = pair_gm(tables, corners, current, width, length)
-            return all(points[name]["gm"] >= loads[name].gm_need for name in corners)
-        if not meets_gm(widest):
+            return min((points[name]["gm"] / loads[name].gm_need, name) for name in corners)
+        ratio, corner = reached(widest)
+        if ratio < 1.0:
+            if ratio > closest[0]:
+                closest = (ratio, f"L {length} um, which reaches {100 * ratio:.0f} % of the gm need at "
+                                  f"{corner} with {units} tail units")
+            continue
+        if not leaves_tail(widest):
             continue
 
-        count, width = fingers(bisect_width(narrowest, widest, meets_gm), multiple=4)
+        count, width = fingers(bisect_width(narrowest, widest,
+                                            lambda width: reached(width)[0] >= 1.0 and leaves_tail(width)),
+                               multiple=4)
         return units, count, width
-    raise SizingError(f"no tail current up to {MAX_TAIL_UNITS} units meets the settling gm at L {length} um")
+    raise Shortfall(closest[1], closest[0])
 
 
 # ---------------------------------------------------------------------------
@@ -298,11 +415,23 @@ def worst_gain(gains):
 
 
 def least_area(candidates, evaluate, floor):
+    best = None
     for candidate in sorted(candidates, key=lambda item: item[0]):
         points, gains = evaluate(candidate)
-        if worst_gain(gains)[1] >= floor:
+        corner, gain = worst_gain(gains)
+        if gain >= floor:
             return candidate, (points, gains)
-    raise SizingError(f"no length set reaches {floor:g} dB at every corner")
+        if best is None or gain > best[1]:
+            best = (corner, gain)
+    if best is None:
+        raise SizingError("no length set to choose from")
+    raise SizingError(f"no length set reaches {floor:g} dB at every corner, the best reaches {best[1]:.2f} dB "
+                      f"at {best[0]}. Lower ota.gain_margin, or raise ota.ibias")
+
+
+# gate area of the gain devices, both halves
+def gain_area(design):
+    return 2.0 * sum(length * width for length, width, _ in design.values())
 
 
 # ---------------------------------------------------------------------------
@@ -312,16 +441,46 @@ def least_area(candidates, evaluate, floor):
 #   vcn = vcm - VGS1 - body1 + VDS1 + VGS2 + body2     nMOS cascode gate
 #   vcp = vdd - VSD4 - VSG3                            pMOS cascode gate
 #
-# Each is made by a long diode at ibias. Its length is the swept one whose
-# VGS at tt lies nearest the target.
+# Each is made by a long diode. Its length is the swept one whose VGS at tt
+# lies nearest the target. The vcn branch may carry a few times ibias, the
+# least multiple that brings its diode within BIAS_TOLERANCE.
 
-def diode_length(table, current, width, target):
-    best = None
+@dataclass(frozen=True)
+class Diode:
+    length:    float   # um
+    multiple:  int     # branch current in units of ibias
+    vgs:       float   # V at tt
+    target:    float   # V
+
+
+def diode_length(table, current, width, target, multiple=1):
+    best, causes = None, []
     for length in DIODE_LENGTHS:
-        vgs = table.vgs_at(current / width, min(target, table.vds[-1]), length)
-        if best is None or abs(vgs - target) < abs(best[1] - target):
-            best = (length, vgs)
+        try:
+            vgs = table.vgs_at(current / width, min(target, table.vds[-1]), length)
+        except OutOfRange as error:
+            causes.append(f"L {length:g} um: {error}")
+            continue
+        if best is None or abs(vgs - target) < abs(best.vgs - target):
+            best = Diode(length, multiple, vgs, target)
+    if best is None:
+        raise SizingError(f"no length of the {table.label()} diode carries {current * 1e6:g} uA, "
+                          f"set by ota.ibias ({'; '.join(causes[:2])})")
     return best
+
+
+def bias_diode(table, ibias, width, target, multiples, label):
+    best = None
+    for multiple in multiples:
+        diode = diode_length(table, multiple * ibias, width, target, multiple)
+        if abs(diode.vgs - target) <= BIAS_TOLERANCE:
+            return diode
+        if best is None or abs(diode.vgs - target) < abs(best.vgs - target):
+            best = diode
+    raise SizingError(f"the {label} diode gives at best {best.vgs:.3f} V against its target of {target:.3f} V "
+                      f"at tt, with L {best.length:g} um at {best.multiple} times ibias, more than "
+                      f"{BIAS_TOLERANCE:g} V off. The target follows converter.vcm, and the diode current "
+                      "follows ota.ibias")
 
 
 # ---------------------------------------------------------------------------
@@ -333,12 +492,21 @@ def diode_length(table, current, width, target):
 # saturation voltage is taken as 2 / (gm/ID), which holds from weak to
 # strong inversion within some 20 mV.
 
-def stack_headroom(spec, tables, corner, vdd, points, units, current, vcn_length, vcp_length):
+HEADROOM_KEYS = {
+    "tail":          "converter.vcm",
+    "input pair":    "converter.vcm",
+    "nMOS cascode":  "converter.vcm",
+    "pMOS cascode":  "converter.vcm",
+    "pMOS source":   "converter.vcm",
+}
+
+
+def stack_headroom(spec, tables, corner, vdd, points, units, current, vcn, vcp):
     vcm, ibias = spec.converter.vcm, spec.ota.ibias
     n, p = tables.get(NFET, corner), tables.get(PFET, corner)
-    tail = operating_point(n, 2 * current, units * UNIT_WIDTH, UNIT_LENGTH, VDS["tail"])
-    vcn = n.vgs_at(ibias / DIODE_WIDTH_N, VDS["unit"], vcn_length)
-    vcp = vdd - p.vgs_at(ibias / DIODE_WIDTH_P, VDS["unit"], vcp_length)
+    tail = operating_point(n, 2 * current, units * unit_width(ibias), UNIT_LENGTH, VDS["tail"])
+    vcn = n.vgs_at(vcn.multiple * ibias / DIODE_WIDTH_N, VDS["unit"], vcn.length)
+    vcp = vdd - p.vgs_at(vcp.multiple * ibias / DIODE_WIDTH_P, VDS["unit"], vcp.length)
 
     source = vcm - points["input"]["vgs"] - BODY["input"]
     drain = vcn - points["ncascode"]["vgs"] - BODY["ncascode"]
@@ -351,6 +519,13 @@ def stack_headroom(spec, tables, corner, vdd, points, units, current, vcn_length
         "pMOS cascode":      (upper - vcm - OUTPUT_SWING, saturation["pcascode"]),
         "pMOS source":       (vdd - upper, saturation["source"]),
     }
+
+
+def check_headroom(headroom):
+    for label, (have, need) in headroom.items():
+        if not have >= need:
+            raise SizingError(f"{label} has {have:.3f} V at {HEADROOM_CORNER}, needs {need:.3f} V. "
+                              f"It follows {HEADROOM_KEYS[label]} and ota.ibias")
 
 
 # ---------------------------------------------------------------------------
@@ -366,14 +541,18 @@ def size_ota(spec, cs_result, tables, corners, mim_factors, limits_path):
     loads = {name: settling_load(spec, cs_result.cs, cs_result.cint, mim_factors[name]) for name in names}
 
     # input pair for each length that can meet the settling gm
-    pairs = {}
+    pairs, misses = {}, []
     for length in LENGTHS:
         try:
             pairs[length] = size_pair(spec, tables, names, loads, length)
-        except SizingError:
-            continue
+        except Shortfall as miss:
+            misses.append(miss)
     if not pairs:
-        raise SizingError(f"no input-pair length of {LENGTHS} meets the settling gm within Cp")
+        closest = max(misses, key=lambda miss: miss.reached)
+        raise SizingError(f"no input-pair length of {', '.join(f'{length:g}' for length in LENGTHS)} um meets "
+                          f"the settling gm within the input parasitic. The closest is {closest}. Relax "
+                          f"{SETTLING_KEYS}, settling.gm_margin or integrator.input_parasitic, or lower "
+                          "converter.bandwidth or integrator.cs_over_cint, which set Cs and the load")
 
     # other devices from gm/ID at tt, for each length and tail current
     tt = {"ncascode": tables.get(NFET, "tt"), "pcascode": tables.get(PFET, "tt"),
@@ -395,8 +574,7 @@ def size_ota(spec, cs_result, tables, corners, mim_factors, limits_path):
             "pcascode": widths[units, "pcascode", l_pc],
             "source":   widths[units, "source", l_ps],
         }
-        area = 2.0 * sum(design[name][0] * design[name][1] for name in design)
-        candidates.append((area, units, units * spec.ota.ibias / 2.0, design))
+        candidates.append((gain_area(design), units, units * spec.ota.ibias / 2.0, design))
 
     # least area that meets the gain floor at every corner
     def evaluate(candidate):
@@ -406,14 +584,10 @@ def size_ota(spec, cs_result, tables, corners, mim_factors, limits_path):
 
     (area, units, current, design), (points, gains) = least_area(candidates, evaluate, gain_floor)
 
-    supply = (units + 4) * spec.ota.ibias
-    if supply > supply_max:
-        raise SizingError(f"supply current {supply * 1e6:.1f} uA exceeds {supply_max * 1e6:g} uA")
-
-    return assemble(spec, tables, corners, loads, units, current, design, points, gains, area, supply)
+    return assemble(spec, tables, corners, loads, units, current, design, points, gains, area, supply_max)
 
 
-def assemble(spec, tables, corners, loads, units, current, design, points, gains, area, supply):
+def assemble(spec, tables, corners, loads, units, current, design, points, gains, area, supply_max):
     vcm, ibias = spec.converter.vcm, spec.ota.ibias
     names = list(corners)
     tt = points["tt"]
@@ -422,25 +596,27 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
     vcn_target = (vcm - tt["input"]["vgs"] - BODY["input"] + VDS["input"]
                   + tt["ncascode"]["vgs"] + BODY["ncascode"])
     vcp_target = VDS["source"] + tt["pcascode"]["vgs"]
-    vcn_length, vcn_vgs = diode_length(tables.get(NFET, "tt"), ibias, DIODE_WIDTH_N, vcn_target)
-    vcp_length, vcp_vsg = diode_length(tables.get(PFET, "tt"), ibias, DIODE_WIDTH_P, vcp_target)
-    for label, made, target in (("vcn", vcn_vgs, vcn_target), ("vcp", vcp_vsg, vcp_target)):
-        if abs(made - target) > BIAS_TOLERANCE:
-            raise SizingError(f"the {label} diode gives {made:.3f} V against {target:.3f} V at tt")
+    vcn = bias_diode(tables.get(NFET, "tt"), ibias, DIODE_WIDTH_N, vcn_target, VCN_MULTIPLES, "vcn")
+    vcp = bias_diode(tables.get(PFET, "tt"), ibias, DIODE_WIDTH_P, vcp_target, (1,), "vcp")
+
+    # supply, tail and bias branches
+    supply = (units + 3 + vcn.multiple) * ibias
+    if supply > supply_max:
+        raise SizingError(f"supply current {supply * 1e6:.1f} uA exceeds {supply_max * 1e6:g} uA. Lower "
+                          f"ota.ibias, or relax the settling need ({SETTLING_KEYS}, settling.gm_margin)")
 
     # headroom at ss_cold
     headroom = stack_headroom(spec, tables, HEADROOM_CORNER, corners[HEADROOM_CORNER]["vdd"],
-                              points[HEADROOM_CORNER], units, current, vcn_length, vcp_length)
-    for label, (have, need) in headroom.items():
-        if have < need:
-            raise SizingError(f"{label} has {have:.3f} V at {HEADROOM_CORNER}, needs {need:.3f} V")
+                              points[HEADROOM_CORNER], units, current, vcn, vcp)
+    check_headroom(headroom)
 
     # slewing at every corner
     slew_limit = spec.settling.slew_share * spec.settling.window
     for name in names:
         slew = slew_time(spec, loads[name], 2 * current)
         if slew > slew_limit:
-            raise SizingError(f"slewing takes {slew * 1e9:.1f} ns at {name}, over {slew_limit * 1e9:.1f} ns")
+            raise SizingError(f"slewing takes {slew * 1e9:.1f} ns at {name}, over the {slew_limit * 1e9:.1f} ns "
+                              "of settling.slew_share")
 
     # predictions, with the two planted faults
     t_linear = spec.settling.window * spec.settling.linear_share
@@ -462,38 +638,41 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
             "half_tail_gm_us":     half_tail["gm"] * 1e6,
             "half_tail_settling_pct": 100.0 * math.exp(-t_linear / tau_half),
             "half_width_gain_db":  gain_db(stage_points(tables, name, current, half_width)),
+            "noise_excess":        1.0 + points[name]["source"]["gm"] / gm,
         }
+    check_settling(spec, predictions)
 
-    n, p = NFET, PFET
+    unit = unit_width(ibias)
     l_in, w_in, nf_in = design["input"]
     l_nc, w_nc, nf_nc = design["ncascode"]
     l_pc, w_pc, nf_pc = design["pcascode"]
     l_ps, w_ps, nf_ps = design["source"]
-    devices = (
-        # name, kind, total W and L in um, fingers, drain, gate, source, body
-        Device("mtail",            n, units * UNIT_WIDTH,  UNIT_LENGTH, units,  "tail",  "ibias", "vss",  "vss"),
-        Device("min_p",            n, w_in,                l_in,        nf_in,  "nd_p",  "inp",   "tail", "vss"),
-        Device("min_n",            n, w_in,                l_in,        nf_in,  "nd_n",  "inn",   "tail", "vss"),
-        Device("mncas_p",          n, w_nc,                l_nc,        nf_nc,  "outn",  "vcn",   "nd_p", "vss"),
-        Device("mncas_n",          n, w_nc,                l_nc,        nf_nc,  "outp",  "vcn",   "nd_n", "vss"),
-        Device("mpcas_p",          p, w_pc,                l_pc,        nf_pc,  "outn",  "vcp",   "pd_p", "vdd"),
-        Device("mpcas_n",          p, w_pc,                l_pc,        nf_pc,  "outp",  "vcp",   "pd_n", "vdd"),
-        Device("mpsrc_p",          p, w_ps,                l_ps,        nf_ps,  "pd_p",  "cmfb",  "vdd",  "vdd"),
-        Device("mpsrc_n",          p, w_ps,                l_ps,        nf_ps,  "pd_n",  "cmfb",  "vdd",  "vdd"),
-        Device("mbias_ref",        n, UNIT_WIDTH,          UNIT_LENGTH, 1,      "ibias", "ibias", "vss",  "vss"),
-        Device("mbias_vcp_sink",   n, UNIT_WIDTH,          UNIT_LENGTH, 1,      "vcp",   "ibias", "vss",  "vss"),
-        Device("mbias_vcp",        p, DIODE_WIDTH_P,       vcp_length,  1,      "vcp",   "vcp",   "vdd",  "vdd"),
-        Device("mbias_vbp_sink",   n, UNIT_WIDTH,          UNIT_LENGTH, 1,      "vbp",   "ibias", "vss",  "vss"),
-        Device("mbias_vbp",        p, UNIT_WIDTH,          UNIT_LENGTH, 1,      "vbp",   "vbp",   "vdd",  "vdd"),
-        Device("mbias_vcn_source", p, UNIT_WIDTH,          UNIT_LENGTH, 1,      "vcn",   "vbp",   "vdd",  "vdd"),
-        Device("mbias_vcn",        n, DIODE_WIDTH_N,       vcn_length,  1,      "vcn",   "vcn",   "vss",  "vss"),
-    )
+    devices = devices_from({
+        # name               total W and L in um, fingers
+        "mtail":             (units * unit,                 UNIT_LENGTH,  units),
+        "min_p":             (w_in,                         l_in,         nf_in),
+        "min_n":             (w_in,                         l_in,         nf_in),
+        "mncas_p":           (w_nc,                         l_nc,         nf_nc),
+        "mncas_n":           (w_nc,                         l_nc,         nf_nc),
+        "mpcas_p":           (w_pc,                         l_pc,         nf_pc),
+        "mpcas_n":           (w_pc,                         l_pc,         nf_pc),
+        "mpsrc_p":           (w_ps,                         l_ps,         nf_ps),
+        "mpsrc_n":           (w_ps,                         l_ps,         nf_ps),
+        "mbias_ref":         (unit,                         UNIT_LENGTH,  1),
+        "mbias_vcp_sink":    (unit,                         UNIT_LENGTH,  1),
+        "mbias_vcp":         (DIODE_WIDTH_P,                vcp.length,   1),
+        "mbias_vbp_sink":    (unit,                         UNIT_LENGTH,  1),
+        "mbias_vbp":         (unit,                         UNIT_LENGTH,  1),
+        "mbias_vcn_source":  (vcn.multiple * unit,          UNIT_LENGTH,  vcn.multiple),
+        "mbias_vcn":         (DIODE_WIDTH_N,                vcn.length,   1),
+    })
 
     # operating point of every device at tt
     roles = {"mtail": ("tail", 2 * current), "min_p": ("input", current), "min_n": ("input", current),
              "mncas_p": ("ncascode", current), "mncas_n": ("ncascode", current),
              "mpcas_p": ("pcascode", current), "mpcas_n": ("pcascode", current),
-             "mpsrc_p": ("source", current), "mpsrc_n": ("source", current)}
+             "mpsrc_p": ("source", current), "mpsrc_n": ("source", current),
+             "mbias_vcn_source": ("unit", vcn.multiple * ibias), "mbias_vcn": ("unit", vcn.multiple * ibias)}
     devices_tt = {}
     for device in devices:
         role, flowing = roles.get(device.name, ("unit", ibias))
@@ -504,7 +683,8 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
         "devices_tt": devices_tt,
         "tail_units": units, "side_current_ua": current * 1e6, "supply_ua": supply * 1e6,
         "gain_area_um2": area, "headroom": headroom,
-        "vcn_target": vcn_target, "vcn_tt": vcn_vgs, "vcp_target": vcp_target, "vcp_tt": vcp_vsg,
+        "vcn_target": vcn_target, "vcn_tt": vcn.vgs, "vcp_target": vcp_target, "vcp_tt": vcp.vgs,
+        "vcn_multiple": vcn.multiple,
         "predictions": predictions,
     }
     return OtaSizes(devices=devices, ibias_ua=ibias * 1e6, notes=notes)

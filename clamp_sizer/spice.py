@@ -9,9 +9,13 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NAMED  = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S.*?)\s*$")
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 ERROR  = re.compile(r"^\s*(?:Error|ERROR)\b|could not find a valid modelname|singular matrix|timestep too small",
                     re.IGNORECASE)
+
+# Generous, so that only a hung deck reaches it
+WATCHDOG_S = 1800
 
 
 class SpiceError(RuntimeError):
@@ -109,16 +113,33 @@ def limits_corners(path):
 # Run
 # ---------------------------------------------------------------------------
 
-def parse_figures(text):
+def parse_figures(text, expect):
+    expect = tuple(expect)
+    if not expect:
+        raise SpiceError("a run must name the figures it expects")
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if errors:
         raise SpiceError("ngspice reported: " + "; ".join(errors[:3]))
+
+    # every line of the form name = value
     figures = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+        match = NAMED.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if not NUMBER.match(value):
+            if name in expect:
+                raise SpiceError(f"ngspice printed {name} = {value}, which is not a number")
+            continue
+        if name in figures:
+            raise SpiceError(f"ngspice printed {name} twice, {figures[name]:g} and {value}")
+        figures[name] = float(value)
+
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise SpiceError(f"ngspice printed no {', '.join(missing)}")
+    return {name: figures[name] for name in expect}
 
 
 def kit_spinit():
@@ -128,7 +149,7 @@ def kit_spinit():
     return spinit
 
 
-def run_deck(deck_text, folder, name="run", expect=()):
+def run_deck(deck_text, folder, name, expect, watchdog=WATCHDOG_S):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -138,18 +159,28 @@ def run_deck(deck_text, folder, name="run", expect=()):
     shutil.copyfile(kit_spinit(), folder / ".spiceinit")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = folder / f"{name}.out"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True, timeout=watchdog,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired as error:
+        log.write_text(text_of(error.stdout) + text_of(error.stderr))
+        raise SpiceError(f"ngspice ran past the watchdog of {watchdog:g} s on {deck}, see {log}") from None
     output = result.stdout + result.stderr
-    (folder / f"{name}.out").write_text(output)
+    log.write_text(output)
     if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode}, see {folder / (name + '.out')}")
-    figures = parse_figures(output)
-    missing = [figure for figure in expect if figure not in figures]
-    if missing:
-        raise SpiceError(f"ngspice printed no {', '.join(missing)}, see {folder / (name + '.out')}")
-    return figures
+        raise SpiceError(f"ngspice exited with {result.returncode}, see {log}")
+    try:
+        return parse_figures(output, expect)
+    except SpiceError as error:
+        raise SpiceError(f"{error}, see {log}") from None
+
+
+def text_of(stream):
+    if stream is None:
+        return ""
+    return stream.decode(errors="replace") if isinstance(stream, bytes) else stream
 
 
 # ---------------------------------------------------------------------------

@@ -90,8 +90,8 @@ The minor findings of the first review are listed below.
    * - M4
      - The PSRR of a symmetric nominal netlist is infinite, and its logarithm fails.
      - minor
-     - The ota bench caps psrr_db at 120 dB, and psrr_mc carries the judgement.
-     - pytest test_psrr_of_symmetric_netlist_is_capped and test_psrr_of_unbalanced_loads_is_finite
+     - The ota bench caps psrr_db at 120 dB, and psrr_mc carries the judgement. Beside it the bench prints acm_supply_db, the supply-to-output common-mode gain at 1 kHz, and fails the run when that gain is zero or not finite, so a stimulus that never reached the cell cannot read as the cap.
+     - pytest test_psrr_of_symmetric_netlist_is_capped, test_psrr_of_unbalanced_loads_is_finite, test_bench_fails_when_the_supply_stimulus_misses_the_cell and test_supply_common_mode_gain_against_a_second_deck
    * - M5
      - The zoom references leave the DAC span at the end codes.
      - minor
@@ -105,8 +105,8 @@ The minor findings of the first review are listed below.
    * - M7
      - The gm/ID table key misses files that the combined library reads.
      - minor
-     - The key hashes every file the deck reads, followed through .include and .lib, the kit's spinit, the sweep, the corner and the ngspice version.
-     - pytest test_gmid, for a changed sweep and a changed model file
+     - The key hashes every file the deck reads, followed through .include and .lib, the kit's spinit, the sweep, the corner and the ngspice version. The key file also holds the hash of the table's contents, and a table that is missing, damaged or changed is swept again.
+     - pytest test_gmid, for a changed sweep, a changed model file and each kind of damaged table
    * - M8
      - A negative figure under a lone maximum was expected to fail.
      - minor

@@ -182,7 +182,7 @@ The sizer's predictions for every corner are set beside the figures of the whole
      - 65.62
      - 39.42
 
-The predicted supply current is 42.0 µA, the tail and four bias branches at ibias. The Monte Carlo rows of the same run gave a least gain of 64.06 dB and a largest supply current of 42.98 µA over 40 samples at tt. The stretch row psrr read the bench's cap of 120 dB at every corner, and psrr_mc read 75.60 dB at its worst sample.
+The predicted supply current is 42.0 µA, the tail and four bias branches at ibias. The Monte Carlo rows of the same run gave a least gain of 64.06 dB and a largest supply current of 42.98 µA over 40 samples at tt. The stretch row psrr read the bench's cap of 120 dB at every corner, and psrr_mc read 75.60 dB at its worst sample. In that run the bench did not yet print the supply-to-output common-mode gain that now shows its supply stimulus arriving.
 
 The gain is predicted within 2.8 dB at every corner, and the largest error is 2.7 dB at ss_cold. The tables hold VSB = 0, and the input pair and the NMOS cascode carry a fixed allowance for the threshold rise of their raised sources instead. The pytest case test_predictions_at_tt_against_the_bench holds the prediction at tt to 15 % on gm and 2 dB on gain. The case test_gain_prediction_at_every_corner holds the schematic's gain to 2 dB of the prediction at each corner. It misses by 2.9 dB at ss_cold and stays in as a listed miss.
 

@@ -62,7 +62,7 @@ def test_switch_kt_over_c_against_hand_value(units):
 def test_ota_term_against_hand_value():
     kt = BOLTZMANN * 300.0
     side = 2.0 / 3.0 * 1.5 * kt * (0.833333 + 0.581395) * 1e12 * 1.21
-    figure = ota_noise(300.0, 1e-12, 2e-12, 0.1e-12, 0.1e-12, 0.3e-12, 1000.0)
+    figure = ota_noise(300.0, 1e-12, 2e-12, 0.1e-12, 0.1e-12, 0.3e-12, 1000.0, 1.5)
     assert figure == pytest.approx(2 * side / 1000.0, rel=1e-5)
 
 
@@ -119,6 +119,25 @@ def test_cint_rounds_to_the_nearest_unit():
 # of 10 um^2 devices has 3 sqrt(2) 3.356 / sqrt(10) = 4.503 mV at 3 sigma.
 def test_pair_offset_against_hand_value():
     assert pair_offset(10e-12) == pytest.approx(3 * math.sqrt(2) * 3.356e-3 / math.sqrt(10), rel=1e-9)
+
+
+# Two switches per side and two sides: 3 sqrt(2 * 2) 10 aC / 1 pF = 60 uV
+def test_injection_term_against_hand_value():
+    figures = offset_at(SPEC, 1e-12, 10e-18, 0.0, 1000.0)
+    assert figures.injection == pytest.approx(60e-6, rel=1e-9)
+    assert figures.ota == 0.0 and figures.total == pytest.approx(60e-6, rel=1e-9)
+
+
+# Kit values: Avt 5.456 mV um (nfet_01v8_lvt) and 10.89 mV um (pfet_01v8_lvt),
+# tox 4.148 nm, so Cox = 3.9 eps0 / tox = 8.325 fF/um^2 and
+#   sigma(q) = 0.5 Cox sqrt(5.456^2 0.42 0.35 + 10.89^2 0.84 0.35) mV um^2 = 26.07 aC
+# The injection share is 50 uV (1 - 0.1) sqrt(1 - 0.2) = 40.25 uV, so
+#   Cs >= 3 sqrt(2 * 2) 26.07 aC / 40.25 uV = 3.886 pF, 18.86 units of 206.0 fF
+def test_cs_units_at_the_default_against_hand_value(units):
+    assert gate_charge_sigma() == pytest.approx(26.07e-18, rel=1e-3)
+    assert units["nom"] == pytest.approx(206.0e-15, rel=1e-3)
+    unit, sigma, pair, gain = offset_inputs(units)
+    assert offset_units(SPEC, unit, sigma, pair, gain) == 19
 
 
 def test_gain_comes_from_the_limits():

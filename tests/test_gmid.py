@@ -2,15 +2,18 @@
 # test_gmid.py  gm/ID tables, their cache key and lookups
 # ---------------------------------------------------------------------------
 
+import json
 import math
 import os
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from clamp_sizer.gmid import (OutOfRange, TableError, device_sweep, key_of, key_parts, load_tables,
-                              ngspice_version, read_table, table_path)
+from clamp_sizer import gmid
+from clamp_sizer.gmid import (COLUMNS, OutOfRange, TableError, device_sweep, key_of, key_parts, load_tables,
+                              ngspice_version, read_table, table_path, write_table)
 from clamp_sizer.spice import SpiceError, corner_header, deck_files, limits_corners, run_deck
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
@@ -117,33 +120,104 @@ def test_vgs_at_inverts_lookup(tiny, device):
 # Table files
 # ---------------------------------------------------------------------------
 
-def test_missing_table_file_fails(tiny, tmp_path):
+def copied_cache(tiny, tmp_path):
     cache = tmp_path / "cache"
     shutil.copytree(tiny[1], cache)
-    table_path(cache, "nfet_01v8", "tt").unlink()
-    with pytest.raises(TableError, match="no table file"):
-        load_tables(LIMITS, cache, workers=1, sweep=TINY, corners=["tt"])
+    return cache
 
 
-def test_garbled_table_file_fails(tiny, tmp_path):
-    cache = tmp_path / "cache"
-    shutil.copytree(tiny[1], cache)
-    path = table_path(cache, "pfet_01v8", "tt")
+def reload(cache, sweep=TINY):
+    return load_tables(LIMITS, cache, workers=1, sweep=sweep, corners=["tt"])
+
+
+def swept_again(capsys):
+    return [line for line in capsys.readouterr().err.splitlines() if "swept again" in line]
+
+
+def change_value(path):
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files}
+    arrays["gm_id"][2, 1, 0] *= 1.05
+    np.savez_compressed(path, **arrays)
+
+
+def truncate(path):
     path.write_bytes(path.read_bytes()[:200])
+
+
+def garble(path):
+    path.write_text('{"key": "')
+
+
+def empty_record(path):
+    path.write_text("{}\n")
+
+
+# a key file with the current key but no hash of its table
+def record_without_hash(path):
+    record = json.loads(path.read_text())
+    record.pop("table", None)
+    path.write_text(json.dumps(record))
+
+
+def remove(path):
+    path.unlink()
+
+
+@pytest.mark.parametrize("device, suffix, damage, reason", [
+    ("nfet_01v8", ".npz",  change_value,        "does not match its key file"),
+    ("pfet_01v8", ".npz",  truncate,            "does not match its key file"),
+    ("nfet_01v8", ".npz",  remove,              "table file is missing"),
+    ("pfet_01v8", ".json", remove,              "key file is missing"),
+    ("nfet_01v8", ".json", garble,              "key file is garbled"),
+    ("pfet_01v8", ".json", empty_record,        "key file is garbled"),
+    ("nfet_01v8", ".json", record_without_hash, "key file is garbled"),
+])
+def test_damaged_table_is_swept_again(tiny, tmp_path, capsys, device, suffix, damage, reason):
+    cache = copied_cache(tiny, tmp_path)
+    path = table_path(cache, device, "tt")
+    damage(path.with_suffix(suffix))
+    capsys.readouterr()
+
+    tables = reload(cache)
+    assert tables.built == [(device, "tt")]
+    lines = swept_again(capsys)
+    assert len(lines) == 1 and str(path) in lines[0] and reason in lines[0], lines
+    for column in COLUMNS:
+        assert np.array_equal(tables.get(device, "tt").columns[column],
+                              tiny[0].get(device, "tt").columns[column]), column
+    assert reload(cache).built == []
+
+
+def test_garbled_table_file_fails_to_read(tiny, tmp_path):
+    cache = copied_cache(tiny, tmp_path)
+    path = table_path(cache, "pfet_01v8", "tt")
+    truncate(path)
     with pytest.raises(TableError, match="unreadable"):
         read_table(path)
-    with pytest.raises(TableError, match="unreadable"):
-        load_tables(LIMITS, cache, workers=1, sweep=TINY, corners=["tt"])
+    path.unlink()
+    with pytest.raises(TableError, match="no table file"):
+        read_table(path)
+
+
+def test_swept_table_that_does_not_read_back_fails(tmp_path, monkeypatch):
+    def write_and_truncate(table, path, parts):
+        write_table(table, path, parts)
+        truncate(Path(path))
+
+    monkeypatch.setattr(gmid, "write_table", write_and_truncate)
+    with pytest.raises(TableError, match="nfet_01v8__tt.npz"):
+        reload(tmp_path / "cache", NFET_ONLY)
 
 
 # ---------------------------------------------------------------------------
 # Cache key
 # ---------------------------------------------------------------------------
 
-def test_unchanged_key_reuses_and_changed_sweep_rebuilds(tiny, tmp_path):
-    cache = tmp_path / "cache"
-    shutil.copytree(tiny[1], cache)
-    assert load_tables(LIMITS, cache, workers=1, sweep=TINY, corners=["tt"]).built == []
+def test_unchanged_key_reuses_and_changed_sweep_rebuilds(tiny, tmp_path, capsys):
+    cache = copied_cache(tiny, tmp_path)
+    assert reload(cache).built == []
+    assert swept_again(capsys) == []
 
     longer = {**TINY, "devices": {**TINY["devices"], "nfet_01v8": {"polarity": "n", "lengths": [0.5, 1.0, 2.0]}}}
     tables = load_tables(LIMITS, cache, workers=1, sweep=longer, corners=["tt"])
@@ -158,7 +232,7 @@ def copy_kit(target):
     return target
 
 
-def test_changed_model_file_rebuilds(tmp_path, monkeypatch):
+def test_changed_model_file_rebuilds(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(copy_kit(tmp_path / "kit")))
     corner = limits_corners(LIMITS)["tt"]
     part = device_sweep(NFET_ONLY, "nfet_01v8")
@@ -170,13 +244,16 @@ def test_changed_model_file_rebuilds(tmp_path, monkeypatch):
     nested = tmp_path / "kit/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"
     assert str(nested) in parts["files"]
     assert key_of(key_parts(part, corner, tmp_path, version)) == key_of(parts)
-    assert load_tables(LIMITS, cache, workers=1, sweep=NFET_ONLY, corners=["tt"]).built == [("nfet_01v8", "tt")]
-    assert load_tables(LIMITS, cache, workers=1, sweep=NFET_ONLY, corners=["tt"]).built == []
+    assert reload(cache, NFET_ONLY).built == [("nfet_01v8", "tt")]
+    assert reload(cache, NFET_ONLY).built == []
+    assert swept_again(capsys) == []
 
     with open(nested, "a") as stream:
         stream.write("* touched\n")
     assert key_of(key_parts(part, corner, tmp_path, version)) != key_of(parts)
-    assert load_tables(LIMITS, cache, workers=1, sweep=NFET_ONLY, corners=["tt"]).built == [("nfet_01v8", "tt")]
+    assert reload(cache, NFET_ONLY).built == [("nfet_01v8", "tt")]
+    lines = swept_again(capsys)
+    assert len(lines) == 1 and "cache key has changed" in lines[0], lines
 
 
 def test_included_files_resolve_from_including_file(tmp_path):

@@ -117,14 +117,26 @@ def test_supply_limit_just_past_the_design(tmp_path, inputs, design):
         size_ota(spec, cs, tables, corners, mim, limits_copy(tmp_path, "supply_current", "max", supply - 0.01))
 
 
-def test_headroom_just_past_the_design(monkeypatch, inputs, design):
+def test_headroom_just_past_the_limit():
+    ota.check_headroom({"tail": (0.150, 0.149), "pMOS source": (0.300, 0.299)})
+    with pytest.raises(SizingError, match="pMOS source has 0.298 V at ss_cold, needs 0.299 V. It follows "
+                                          "converter.vcm"):
+        ota.check_headroom({"tail": (0.150, 0.149), "pMOS source": (0.298, 0.299)})
+    with pytest.raises(SizingError, match="tail"):
+        ota.check_headroom({"tail": (float("nan"), 0.149)})
+
+
+# The pair widens until its VGS at ss_cold leaves the tail its headroom
+def test_tail_headroom_widens_the_pair(monkeypatch, inputs, design):
     spec, cs, tables, corners, mim = inputs
-    slack = min(have - need for have, need in design.ota.notes["headroom"].values())
-    monkeypatch.setattr(ota, "HEADROOM", ota.HEADROOM + slack - 0.001)
-    size_ota(spec, cs, tables, corners, mim, LIMITS)
+    have, need = design.ota.notes["headroom"]["tail"]
+    monkeypatch.setattr(ota, "HEADROOM", ota.HEADROOM + have - need - 0.001)
+    assert size_ota(spec, cs, tables, corners, mim, LIMITS).devices == design.ota.devices
     monkeypatch.setattr(ota, "HEADROOM", ota.HEADROOM + 0.002)
-    with pytest.raises(SizingError, match="at ss_cold, needs"):
-        size_ota(spec, cs, tables, corners, mim, LIMITS)
+    resized = size_ota(spec, cs, tables, corners, mim, LIMITS)
+    assert resized.device("min_p").w > design.ota.device("min_p").w
+    have, need = resized.notes["headroom"]["tail"]
+    assert have >= need
 
 
 # ---------------------------------------------------------------------------
@@ -145,11 +157,30 @@ def test_tables_without_a_corner_fail(inputs):
                  dict(mim, nokit=1.0), LIMITS)
 
 
-def test_unsolvable_settling_fails(inputs):
+def test_unsolvable_settling_names_the_closest_length_and_the_keys(inputs):
     spec, cs, tables, corners, mim = inputs
-    hungry = replace(spec, settling=replace(spec.settling, window=2e-9))
-    with pytest.raises(SizingError, match="settling gm"):
+    hungry = replace(spec, settling=replace(spec.settling, window=20e-9))
+    with pytest.raises(SizingError) as failure:
         size_ota(hungry, cs, tables, corners, mim, LIMITS)
+    message = str(failure.value)
+    assert "The closest is L " in message and "% of the gm need at ss_hot" in message
+    for key in ("settling.window", "settling.error", "converter.bandwidth", "integrator.input_parasitic"):
+        assert key in message
+
+
+def test_closest_length_is_the_one_nearest_the_need(inputs):
+    spec, cs, tables, corners, mim = inputs
+    hungry = replace(spec, settling=replace(spec.settling, window=20e-9))
+    loads = {name: ota.settling_load(hungry, cs.cs, cs.cint, mim[name]) for name in corners}
+    misses = []
+    for length in ota.LENGTHS:
+        with pytest.raises(ota.Shortfall) as miss:
+            ota.size_pair(hungry, tables, list(corners), loads, length)
+        misses.append(miss.value)
+    best = max(misses, key=lambda miss: miss.reached)
+    with pytest.raises(SizingError, match=f"The closest is {best}"):
+        size_ota(hungry, cs, tables, corners, mim, LIMITS)
+    assert len({miss.reached for miss in misses}) > 1 and 0 < best.reached < 1
 
 
 # ---------------------------------------------------------------------------
@@ -172,3 +203,79 @@ def test_slew_share_just_past_the_design(inputs, design):
     tight = replace(spec, settling=replace(spec.settling, slew_share=(slowest - 1e-11) / window))
     with pytest.raises(SizingError, match="slewing"):
         size_ota(tight, cs, tables, corners, mim, LIMITS)
+
+
+# ---------------------------------------------------------------------------
+# Reference current
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ibias", [1e-6, 3e-6])
+def test_sizes_at_other_reference_currents(inputs, design, ibias):
+    spec, cs, tables, corners, mim = inputs
+    sizes = size_ota(replace(spec, ota=replace(spec.ota, ibias=ibias)), cs, tables, corners, mim, LIMITS)
+    notes = sizes.notes
+    assert abs(notes["vcn_tt"] - notes["vcn_target"]) <= ota.BIAS_TOLERANCE
+    assert abs(notes["vcp_tt"] - notes["vcp_target"]) <= ota.BIAS_TOLERANCE
+    assert sizes.device("mbias_ref").w == pytest.approx(ibias * 1e6 / ota.UNIT_DENSITY)
+    assert notes["supply_ua"] == pytest.approx((notes["tail_units"] + 3 + notes["vcn_multiple"]) * ibias * 1e6)
+    tail = notes["tail_units"] * ibias
+    assert tail == pytest.approx(design.ota.notes["tail_units"] * 2e-6, rel=0.25)
+
+
+# A vcp diode at 3 uA leaves the table at L 10 um, past the 8 um that fits
+def test_diode_skips_lengths_out_of_the_table(inputs):
+    tables = inputs[2]
+    table = tables.get(ota.PFET, "tt")
+    with pytest.raises(ota.OutOfRange):
+        table.vgs_at(3e-6 / ota.DIODE_WIDTH_P, 1.9, 10.0)
+    diode = ota.diode_length(table, 3e-6, ota.DIODE_WIDTH_P, 1.9)
+    assert diode.length == 8.0 and abs(diode.vgs - 1.9) < 0.05
+
+
+def test_unreachable_bias_names_the_keys(inputs):
+    tables = inputs[2]
+    with pytest.raises(SizingError, match="converter.vcm.*ota.ibias"):
+        ota.bias_diode(tables.get(ota.NFET, "tt"), 2e-6, ota.DIODE_WIDTH_N, 0.3, ota.VCN_MULTIPLES, "vcn")
+
+
+# ---------------------------------------------------------------------------
+# Settling checks
+# ---------------------------------------------------------------------------
+
+def test_predicted_settling_just_past_the_limit():
+    spec = load_spec(SPEC)
+    ota.check_settling(spec, {"tt": {"settling_pct": 0.0499}, "ss_hot": {"settling_pct": 0.05}})
+    with pytest.raises(SizingError, match="at ss_hot, 0.0501 %, exceeds the 0.05 % of settling.error"):
+        ota.check_settling(spec, {"tt": {"settling_pct": 0.0499}, "ss_hot": {"settling_pct": 0.0501}})
+    with pytest.raises(SizingError, match="at tt"):
+        ota.check_settling(spec, {"tt": {"settling_pct": float("nan")}})
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"window": 0.0}, "settling time constant"),
+    ({"error": 1.0}, "settling.error"),
+    ({"error": -0.01}, "settling.error"),
+])
+def test_settling_need_that_is_not_positive_fails(change, message):
+    spec = load_spec(SPEC)
+    bad = replace(spec, settling=replace(spec.settling, **change))
+    with pytest.raises(SizingError, match=message):
+        settling_load(bad, 2e-12, 4e-12, 1.0)
+
+
+def test_negative_load_fails():
+    spec = load_spec(SPEC)
+    bad = replace(spec, integrator=replace(spec.integrator, next_stage_load=-5e-12))
+    with pytest.raises(SizingError, match="gm need"):
+        settling_load(bad, 2e-12, 4e-12, 1.0)
+
+
+# ---------------------------------------------------------------------------
+# Area
+# ---------------------------------------------------------------------------
+
+# 2 (0.5 10 + 1 4 + 0.35 8 + 2 3) um^2 = 35.6 um^2 over both halves
+def test_gain_area_against_hand_value():
+    design = {"input": (0.5, 10.0, 4), "ncascode": (1.0, 4.0, 1), "pcascode": (0.35, 8.0, 2),
+              "source": (2.0, 3.0, 1)}
+    assert ota.gain_area(design) == pytest.approx(35.6)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clamp_sizer.spice import SpiceError, corner_header, header, limits_corners, parse_figures
+from clamp_sizer.spice import SpiceError, corner_header, header, limits_corners, parse_figures, run_deck
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
 
@@ -61,9 +61,64 @@ def test_missing_limits_file_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_figures_are_read():
-    assert parse_figures("gain_db = 6.9e+01\nnoise\n x = 2\n") == {"gain_db": 69.0, "x": 2.0}
+    text = "gain_db = 6.9e+01\nnoise\n x = 2\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    assert parse_figures(text, ("gain_db", "x")) == {"gain_db": 69.0, "x": 2.0}
+
+
+def test_unexpected_figures_are_not_returned():
+    assert parse_figures("gain_db = 69\nidd_ua = 40\n", ("gain_db",)) == {"gain_db": 69.0}
 
 
 def test_error_line_fails():
     with pytest.raises(SpiceError):
-        parse_figures("gain_db = 69\nError: no such vector gm\n")
+        parse_figures("gain_db = 69\nError: no such vector gm\n", ("gain_db",))
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(SpiceError, match="gain_db twice"):
+        parse_figures("gain_db = 69\ngain_db = 12\n", ("gain_db",))
+    with pytest.raises(SpiceError, match="idd_ua twice"):
+        parse_figures("gain_db = 69\nidd_ua = 40\nidd_ua = 41\n", ("gain_db",))
+
+
+@pytest.mark.parametrize("value", ["nan", "-nan", "inf", "1.2e", "6.9e+01 dB"])
+def test_expected_figure_that_is_no_number_fails(value):
+    with pytest.raises(SpiceError, match="not a number"):
+        parse_figures(f"gain_db = {value}\n", ("gain_db",))
+
+
+def test_missing_figure_fails():
+    with pytest.raises(SpiceError, match="printed no idd_ua"):
+        parse_figures("gain_db = 69\n", ("gain_db", "idd_ua"))
+
+
+def test_run_without_expected_figures_fails():
+    with pytest.raises(SpiceError, match="name the figures"):
+        parse_figures("gain_db = 69\n", ())
+
+
+# ---------------------------------------------------------------------------
+# Watchdog
+# ---------------------------------------------------------------------------
+
+HUNG_DECK = """* hung deck
+.control
+let count = 0
+while count < 1
+  let count = count * 1
+end
+.endc
+.end
+"""
+
+
+def test_hung_deck_fails_at_the_watchdog(tmp_path):
+    with pytest.raises(SpiceError, match="watchdog of 2 s"):
+        run_deck(HUNG_DECK, tmp_path, "hung", expect=("count",), watchdog=2)
+    assert (tmp_path / "hung.out").is_file()
+
+
+def test_pdk_root_unset_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        corner_header(limits_corners(LIMITS)["tt"])

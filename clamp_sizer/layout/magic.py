@@ -6,7 +6,6 @@ import os
 import subprocess
 from pathlib import Path
 
-DEFAULT_PDK_ROOT = "/opt/pdk"
 TIMEOUT_S        = 600
 LOG_TAIL_LINES   = 40
 DONE_MARK        = "magic script done"
@@ -29,8 +28,9 @@ def _tail(text):
 
 def run_magic(script, workdir, outputs):
     """Run a Tcl script in batch Magic from workdir and check that it wrote outputs."""
-    pdk_root = os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT)
-    env = dict(os.environ, PDK_ROOT=pdk_root)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MagicError("PDK_ROOT is not set, so the sky130A kit cannot be found")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(_rcfile(pdk_root)), str(script)]
 
     # Stale outputs
@@ -39,7 +39,7 @@ def run_magic(script, workdir, outputs):
 
     log = Path(workdir) / (Path(script).stem + ".log")
     try:
-        result = subprocess.run(command, cwd=workdir, env=env, stdin=subprocess.DEVNULL,
+        result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL,
                                 capture_output=True, text=True, timeout=TIMEOUT_S)
     except FileNotFoundError as error:
         raise MagicError("magic is not installed or not on PATH") from error

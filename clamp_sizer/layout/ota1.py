@@ -96,9 +96,13 @@ def number(value):
     return "0" if text == "-0" else text
 
 
+class LayoutError(ValueError):
+    pass
+
+
 def expect(condition, message):
     if not condition:
-        raise ValueError(f"ota1 layout: {message}")
+        raise LayoutError(f"ota1 layout: {message}")
 
 
 # ---------------------------------------------------------------------------

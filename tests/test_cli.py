@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# test_cli.py  Errors and partial outputs of the commands
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from clamp_sizer import design as design_module
+from clamp_sizer.cli import built_outputs, main
+from clamp_sizer.design import design_path, read_design, write_design
+from clamp_sizer.layout.magic import MagicError, run_magic
+from clamp_sizer.ota import SizingError
+
+from conftest import SPEC
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def stale_outputs(build):
+    outputs = built_outputs(build) + [build / "layout" / "ota1.mag"]
+    for path in outputs:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+    return outputs
+
+
+def design_file(tmp_path, design, old, new):
+    path = write_design(design, SPEC, tmp_path / "design.toml")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def failed_build(tmp_path, capsys, design, *extra):
+    build = tmp_path / "build"
+    stale = stale_outputs(build)
+    assert main(["build", "--design", str(design), "--build", str(build), *extra]) == 2
+    error = capsys.readouterr().err
+    assert "Traceback" not in error
+    left = [path for path in stale + built_outputs(build) + [build / "netlist" / "ota1.partial"]
+            if path.exists()]
+    assert not left, f"a failed build left {left}"
+    return error
+
+
+# ---------------------------------------------------------------------------
+# Build errors
+# ---------------------------------------------------------------------------
+
+def test_magic_error_exits_2_and_leaves_nothing(tmp_path, capsys, monkeypatch, design):
+    monkeypatch.delenv("PDK_ROOT")
+    path = write_design(design, SPEC, tmp_path / "design.toml")
+    assert "PDK_ROOT is not set" in failed_build(tmp_path, capsys, path)
+
+
+def test_layout_error_exits_2_and_leaves_nothing(tmp_path, capsys, design):
+    path = design_file(tmp_path, design, 'name   = "min_p"\nkind   = "nfet_01v8"\nw      = 23.720\nl      = 0.350',
+                       'name   = "min_p"\nkind   = "nfet_01v8"\nw      = 23.720\nl      = 0.250')
+    assert "ota1 layout: min_p l = 0.25 um" in failed_build(tmp_path, capsys, path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("nf     = 17", "nf     = 0", "mtail has nf = 0"),
+    ("nf     = 17", "nf     = 1.5", "mtail has nf = 1.5"),
+    ('kind   = "nfet_01v8"', 'kind   = "nokit_nfet"', "mtail has kind 'nokit_nfet'"),
+    ('name   = "mtail"', 'name   = "mtail_spare"', "lacks mtail; has unknown devices mtail_spare"),
+    ("l      = 1.000", "l      = 0.100", "mtail has l = 0.1 um"),
+    ("l      = 1.000", "l      = 12.000", "mtail has l = 12.0 um"),
+    ("w      = 68.000", "w      = 4.000", "mtail has w = 4.0 um over 17 fingers"),
+    ("w      = 68.000", "w      = 680.000", "mtail has w = 680.0 um over 17 fingers"),
+    ("w      = 68.000", 'w      = "68"', "lacks or garbles"),
+])
+def test_bad_design_file_exits_2_and_names_the_value(tmp_path, capsys, design, old, new, message):
+    path = design_file(tmp_path, design, old, new)
+    error = failed_build(tmp_path, capsys, path)
+    assert str(path) in error and message in error
+
+
+def test_missing_device_is_named(tmp_path, design):
+    path = write_design(design, SPEC, tmp_path / "design.toml")
+    text = path.read_text()
+    start = text.index('[[ota.device]]\nname   = "mbias_vcn"')
+    end = text.index("\n\n", start)
+    path.write_text(text[:start] + text[end + 2:])
+    with pytest.raises(SizingError, match="lacks mbias_vcn"):
+        read_design(path)
+
+
+def test_repeated_device_is_named(tmp_path, design):
+    path = design_file(tmp_path, design, 'name   = "min_n"', 'name   = "min_p"')
+    with pytest.raises(SizingError, match="lacks min_n; repeats min_p"):
+        read_design(path)
+
+
+# ---------------------------------------------------------------------------
+# Size errors and the design file's name
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("workers", ["0", "-1", "two"])
+def test_bad_worker_count_exits_2(tmp_path, capsys, workers):
+    with pytest.raises(SystemExit) as stop:
+        main(["size", str(SPEC), "--build", str(tmp_path), "--workers", workers])
+    assert stop.value.code == 2
+    assert f"--workers: " in capsys.readouterr().err
+
+
+def test_failed_size_removes_earlier_outputs(tmp_path, capsys):
+    spec = tmp_path / "integrator1.toml"
+    spec.write_text(SPEC.read_text().replace('window           = "200 ns"', 'window           = "2 ns"'))
+    build = tmp_path / "build"
+    stale = stale_outputs(build) + [design_path(build)]
+    design_path(build).parent.mkdir(parents=True)
+    design_path(build).write_text("stale\n")
+    assert main(["size", str(spec), "--build", str(build), "--workers", "2"]) == 2
+    assert "settling.window" in capsys.readouterr().err
+    assert not [path for path in stale if path.exists()]
+
+
+def test_size_and_build_share_the_design_file(tmp_path, monkeypatch, capsys, design):
+    other = tmp_path / "other.toml"
+    other.write_text(SPEC.read_text())
+    monkeypatch.setattr(design_module, "size_design", lambda *args, **kwargs: design)
+    build = tmp_path / "build"
+    assert main(["size", str(other), "--build", str(build)]) == 0
+    written = design_path(build)
+    assert written == build / "design" / "integrator1.toml"
+    assert f'specification = "{other}"' in written.read_text()
+    assert read_design(written).devices == design.ota.devices
+
+
+def test_netlist_only_build_removes_the_old_layout(tmp_path, design):
+    build = tmp_path / "build"
+    stale = stale_outputs(build)
+    write_design(design, SPEC, design_path(build))
+    assert main(["build", "--build", str(build), "--netlist-only"]) == 0
+    assert (build / "netlist" / "ota1.spice").read_text() != "stale\n"
+    assert not [path for path in stale[1:] if path.exists()]
+
+
+# ---------------------------------------------------------------------------
+# Kit root
+# ---------------------------------------------------------------------------
+
+def test_magic_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    script = tmp_path / "empty.tcl"
+    script.write_text("quit -noprompt\n")
+    with pytest.raises(MagicError, match="PDK_ROOT is not set"):
+        run_magic(script.name, tmp_path, [])

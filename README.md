@@ -42,10 +42,13 @@ The folders are listed below.
 | signoff/ | sign-off configuration, the copied limits, the pending list |
 | tests/ | pytest, with cases/ for own inputs, fixtures/ for files from elsewhere, faults/ for planted-fault patches |
 | doc/ | design review table and datasheets |
+| benchmarks/ | scripts that time and characterise parts of the tool, with the datasheets they write into doc/ |
 
 ## 5. Sizing
 
-`clamp-sizer size specs/integrator1.toml` prints a sizing table and writes build/design/integrator1.toml. The table gives each device's W, L, finger count, current, gm/ID and region at tt, and for every corner the input pair's gm against the settling need, the settling time constant, the slewing bound and the settling error, the DC gain, and the figures that the planted faults change. `clamp-sizer build` writes the netlist and layout of ota1 from that design file. A bad input stops the command with an error that names its cause, and no design file is left in build/.
+`clamp-sizer size specs/integrator1.toml` prints a sizing table and writes build/design/integrator1.toml, whatever the name of the specification file. The table gives each device's W, L, finger count, current, gm/ID and region at tt, and for every corner the input pair's gm against the settling need, the settling time constant, the slewing bound and the settling error, the DC gain, and the figures that the planted faults change. `clamp-sizer build` writes the netlist and layout of ota1 from that design file.
 
-The gm/ID tables are kept in build/gmid/ under a key that hashes every model file the ngspice deck reads, the sweep and the ngspice version, and they are swept again when the key changes.
+A bad input stops either command with an error that names the file, key or value, and exit status 2. Both commands first remove the design file, netlist, GDS and Magic cells of an earlier run, and `build` puts its netlist in place only after the layout beside it is drawn, so a failed run leaves nothing that `make test` or `signoff run` could judge. PDK_ROOT must be set for both.
+
+The gm/ID tables are kept in build/gmid/ under a key that hashes every model file the ngspice deck reads, the sweep and the ngspice version. The key file beside each table also holds the hash of the table's contents. A table is swept again, with a line on stderr, when its key changes or when its file is missing, damaged or changed. Every ngspice run has a watchdog of 30 minutes, which fails the run.
 
