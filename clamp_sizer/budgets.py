@@ -3,26 +3,20 @@
 # ---------------------------------------------------------------------------
 
 import math
-import re
-import tempfile
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
 
-from scipy.constants import epsilon_0, k as BOLTZMANN
+from scipy.constants import k as BOLTZMANN
 
 from clamp_sizer.mim import CAP_CORNERS, corner_cap, unit_capacitances
 from clamp_sizer.ota import SizingError, limit_of
-from clamp_sizer.spice import corner_header, kit_library, limits_corners, run_deck
+from clamp_sizer.spice import limits_corners
+from clamp_sizer.switches import threshold_sigma
 from clamp_sizer.zoom import zoom_quantities
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
 
-# Corner of each switch limit
 MISMATCH_CORNER = "tt"
-CHARGE_CORNER   = "ff_hot"
-RON_CORNER      = "ss_cold"
-
 MOST_UNITS      = 10000
 ZERO_CELSIUS    = 273.15   # K
 
@@ -67,6 +61,7 @@ def check_spec(spec):
     non_negative("integrator.next_stage_load", integrator.next_stage_load)
     non_negative("integrator.cmfb_load",       integrator.cmfb_load)
     non_negative("integrator.input_parasitic", integrator.input_parasitic)
+    non_negative("integrator.state_swing",     integrator.state_swing)
     positive("noise.target",                   noise.target)
     fraction("noise.margin",                   noise.margin)
     fraction("noise.cmfb_bias_share",          noise.cmfb_bias_share)
@@ -132,7 +127,7 @@ def cint_units(cs_units, cs_over_cint):
 # Noise
 # ---------------------------------------------------------------------------
 #
-# Equations of the integrator datasheet, section 5. Per side, then
+# Equations of the integrator datasheet, section 6. Per side, then
 # differential over both sides and reduced to the band by OSR.
 #
 #   v2sw  = 2 kT / Cs                                             switch kT/C, both phases
@@ -243,82 +238,23 @@ def noise_units(spec, corners, units, excess=None):
 # Offset
 # ---------------------------------------------------------------------------
 #
-# Equations of the integrator datasheet, section 5, with Avt and tox read
-# from the kit's models_global.spice.
+# Equations of the integrator datasheet, section 6. The charge and threshold
+# mismatch come from the kit's mismatch model (switches.py).
 #
-#   sigq  = alpha Cox sqrt(Avt,n^2 Wn Ln + Avt,p^2 Wp Lp)        one gate
-#   vinj  = 3 sqrt(2 nsw) sigq / Cs                               both sides, nsw per side
-#   vota  = 3 sqrt(2) Avt,pair / sqrt(Wpair Lpair) / A            after CDS
+#   vinj  = 3 sqrt(nsw) sigd / Cs                 sigd of two switches, nsw per side
+#   vota  = 3 sqrt(2) sigma(Vth,pair) / A         after CDS
 #   met when vota <= sqrt(ota_share) limit and vinj <= sqrt(1 - ota_share) limit
-#
-# alpha is one half for an edge faster than the channel empties. Runs of
-# tests/cases/lvt_gate_injection.sp at tt_mm with falls of 0.1 ns and 1 ns
-# gave the same sigma within 1 %.
 
 SWITCHES_PER_SIDE = 2
-SPLIT             = 0.5
-EPSILON_OXIDE     = 3.9 * epsilon_0
 SIGMAS            = 3.0
 
-
-@dataclass(frozen=True)
-class Gate:
-    n_width:   float   # m
-    n_length:  float
-    p_width:   float
-    p_length:  float
+# W and L of one input device in um before the OTA is sized
+INITIAL_PAIR = (20.0, 0.5)
 
 
-MINIMUM_GATE = Gate(0.42e-6, 0.35e-6, 0.84e-6, 0.35e-6)
-
-KIT_NUMBER = re.compile(r"^\+?\s*(sw_\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:;.*)?$")
-
-
-@lru_cache(maxsize=None)
-def kit_parameters():
-    path = kit_library().parent / "continuous" / "models_global.spice"
-    if not path.is_file():
-        raise BudgetError(f"no kit parameter file at {path}")
-    parameters = {}
-    for line in path.read_text().splitlines():
-        match = KIT_NUMBER.match(line)
-        if match:
-            parameters[match.group(1)] = float(match.group(2))
-    return parameters
-
-
-def kit_parameter(name):
-    parameters = kit_parameters()
-    if name not in parameters:
-        raise BudgetError(f"the kit's models_global.spice has no {name}")
-    return parameters[name]
-
-
-def threshold_matching(device):
-    # V um in the kit, V m here
-    return kit_parameter(f"sw_mm_vth0_sky130_fd_pr__{device}") * 1e-6
-
-
-def oxide_capacitance():
-    return EPSILON_OXIDE / kit_parameter("sw_tox_lv_nom")
-
-
-def gate_charge_sigma(gate=MINIMUM_GATE):
-    for label in ("n_width", "n_length", "p_width", "p_length"):
-        positive(f"gate {label}", getattr(gate, label))
-    n = threshold_matching("nfet_01v8_lvt") ** 2 * gate.n_width * gate.n_length
-    p = threshold_matching("pfet_01v8_lvt") ** 2 * gate.p_width * gate.p_length
-    return SPLIT * oxide_capacitance() * math.sqrt(n + p)
-
-
-def pair_offset(pair_area):
-    area = positive("input pair area", pair_area)
-    return SIGMAS * math.sqrt(2.0) * threshold_matching("nfet_01v8") / math.sqrt(area)
-
-
-# W L of one input device before the OTA is sized, 20 um by 0.5 um. The
-# sizer solves Cs again with the sized pair.
-INITIAL_PAIR_AREA = 10e-12
+def pair_offset(width, length):
+    return SIGMAS * math.sqrt(2.0) * threshold_sigma("nfet_01v8", positive("input pair W", width),
+                                                     positive("input pair L", length))
 
 
 def minimum_gain(limits=LIMITS):
@@ -331,7 +267,7 @@ def minimum_gain(limits=LIMITS):
 @dataclass(frozen=True)
 class OffsetFigures:
     cs:               float   # F at the mismatch corner
-    charge_sigma:     float   # C, one gate
+    charge_sigma:     float   # C, difference of two switches
     pair:             float   # V at 3 sigma, Voff
     gain:             float   # V/V
     ota:              float   # V at 3 sigma, Voff / A
@@ -359,7 +295,7 @@ def offset_at(spec, cs, charge_sigma, pair, gain):
 
     limit     = offset_limit(spec)
     ota       = pair / gain
-    injection = SIGMAS * math.sqrt(2.0 * SWITCHES_PER_SIDE) * charge_sigma / cs
+    injection = SIGMAS * math.sqrt(SWITCHES_PER_SIDE) * charge_sigma / cs
     return OffsetFigures(cs, charge_sigma, pair, gain, ota, injection, math.hypot(ota, injection),
                          math.sqrt(spec.offset.ota_share) * limit,
                          math.sqrt(1.0 - spec.offset.ota_share) * limit, limit)
@@ -376,75 +312,6 @@ def offset_units(spec, unit, charge_sigma, pair, gain):
         if offset_at(spec, count * unit, charge_sigma, pair, gain).passes:
             return count
     raise BudgetError(f"no Cs up to {MOST_UNITS} units meets the offset target")
-
-
-# ---------------------------------------------------------------------------
-# Switch runs
-# ---------------------------------------------------------------------------
-
-# Ron from the slope of the current through the gate at vcm
-RON_DECK = """
-Vdd   vdd  0  {{vdd}}
-Vin   a    0  {vcm}
-Vx    b    0  {vcm}
-Xn    a    vdd  b  0    sky130_fd_pr__nfet_01v8_lvt  w={wn} l={ln}
-Xp    a    0    b  vdd  sky130_fd_pr__pfet_01v8_lvt  w={wp} l={lp}
-
-.control
-dc vx {low} {high} 0.01
-let ron_ohm = 0.02 / abs(i(vin)[2] - i(vin)[0])
-print ron_ohm
-.endc
-
-.end
-"""
-
-# The gate opens onto a held capacitor with its source held at vcm
-CHARGE_DECK = """
-Vdd   vdd  0  {{vdd}}
-Vs    s    0  {vcm}
-Vgn   gn   0  pwl(0 {{vdd}} 5n {{vdd}} 5.1n 0)
-Vgp   gp   0  pwl(0 0 5n 0 5.1n {{vdd}})
-Xn    s    gn  c  0    sky130_fd_pr__nfet_01v8_lvt  w={wn} l={ln}
-Xp    s    gp  c  vdd  sky130_fd_pr__pfet_01v8_lvt  w={wp} l={lp}
-Chold c    0   2p
-
-.control
-tran 5p 20n
-let step = v(c) - v(s)
-meas tran before find step at=4.9n
-meas tran after  find step at=19n
-let charge_ac = (after - before) * 2e-12 * 1e18
-print charge_ac
-.endc
-
-.end
-"""
-
-
-@dataclass(frozen=True)
-class SwitchFigures:
-    ron:     float   # Ohm at RON_CORNER and vcm
-    charge:  float   # C, mean onto the held node at CHARGE_CORNER
-
-
-def gate_sizes(gate):
-    return {"wn": f"{gate.n_width * 1e6:.4g}", "ln": f"{gate.n_length * 1e6:.4g}",
-            "wp": f"{gate.p_width * 1e6:.4g}", "lp": f"{gate.p_length * 1e6:.4g}"}
-
-
-def switch_runs(corners, vcm, gate=MINIMUM_GATE, folder=None):
-    vcm = positive("converter.vcm", vcm)
-    ron_deck = RON_DECK.format(vcm=f"{vcm:.6g}", low=f"{vcm - 0.01:.6g}", high=f"{vcm + 0.01:.6g}",
-                               **gate_sizes(gate))
-    charge_deck = CHARGE_DECK.format(vcm=f"{vcm:.6g}", **gate_sizes(gate))
-    with tempfile.TemporaryDirectory(prefix="switch_") as scratch:
-        folder = Path(folder or scratch)
-        ron = run_deck(corner_header(named_corner(corners, RON_CORNER)) + ron_deck,
-                       folder / "ron", "ron", expect=("ron_ohm",))["ron_ohm"]
-        charge = run_deck(corner_header(named_corner(corners, CHARGE_CORNER)) + charge_deck,
-                          folder / "charge", "charge", expect=("charge_ac",))["charge_ac"]
-    return SwitchFigures(ron=positive("Ron", ron), charge=charge * 1e-18)
 
 
 # ---------------------------------------------------------------------------
@@ -466,13 +333,10 @@ class CsResult:
     offset:          OffsetFigures
     noise_margin:    float   # 1 - worst vn / target
     offset_margin:   float   # 1 - total offset / target
-    ron:             float   # Ohm at RON_CORNER
-    tau:             float   # s, Ron times Cs at RON_CORNER
-    charge:          float   # C, mean injected at CHARGE_CORNER
-    charge_step:     float   # V, mean charge on Cs at CHARGE_CORNER
 
 
-def size_cs(spec, limits=LIMITS, pair_area=None, excess=None, gate=MINIMUM_GATE, folder=None):
+# charge_sigma is that of the difference of two critical switches at tt
+def size_cs(spec, limits, charge_sigma, pair=INITIAL_PAIR, excess=None):
     check_spec(spec)
     corners = limits_corners(limits)
     units   = unit_capacitances(spec.capacitor.unit_side)
@@ -482,12 +346,10 @@ def size_cs(spec, limits=LIMITS, pair_area=None, excess=None, gate=MINIMUM_GATE,
     noise_count = noise_units(spec, corners, units, excess)
 
     # offset need
-    typical = named_corner(corners, MISMATCH_CORNER)
-    unit_tt = units[corner_cap(typical)]
-    sigma   = gate_charge_sigma(gate)
-    pair    = pair_offset(INITIAL_PAIR_AREA if pair_area is None else pair_area)
+    unit_tt = units[corner_cap(named_corner(corners, MISMATCH_CORNER))]
+    offset_voltage = pair_offset(*pair)
     gain    = minimum_gain(limits)
-    offset_count = offset_units(spec, unit_tt, sigma, pair, gain)
+    offset_count = offset_units(spec, unit_tt, charge_sigma, offset_voltage, gain)
 
     # larger need
     count = max(noise_count, offset_count)
@@ -499,19 +361,11 @@ def size_cs(spec, limits=LIMITS, pair_area=None, excess=None, gate=MINIMUM_GATE,
 
     noise  = noise_corners(spec, corners, units, count, integration, excess)
     worst  = worst_noise(noise)
-    offset = offset_at(spec, count * unit_tt, sigma, pair, gain)
-
-    # switch limits
-    switch = switch_runs(corners, spec.converter.vcm, gate, folder)
-    ron_unit    = units[corner_cap(named_corner(corners, RON_CORNER))]
-    charge_unit = units[corner_cap(named_corner(corners, CHARGE_CORNER))]
-
+    offset = offset_at(spec, count * unit_tt, charge_sigma, offset_voltage, gain)
     return CsResult(
         unit=units["nom"], cs_units=count, cint_units=integration,
         cs=count * units["nom"], cint=integration * units["nom"],
         noise_units=noise_count, offset_units=offset_count, set_by=set_by,
         noise=noise, worst_noise=worst, offset=offset,
         noise_margin=1.0 - worst.total / spec.noise.target,
-        offset_margin=1.0 - offset.total / spec.offset.target,
-        ron=switch.ron, tau=switch.ron * count * ron_unit,
-        charge=switch.charge, charge_step=switch.charge / (count * charge_unit))
+        offset_margin=1.0 - offset.total / spec.offset.target)

@@ -2,22 +2,27 @@
 # design.py  Sized integrator design, its file and its table
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from clamp_sizer.budgets import INITIAL_PAIR_AREA, size_cs
+from clamp_sizer.area import AreaError, integrator_area
+from clamp_sizer.budgets import INITIAL_PAIR, BudgetError, size_cs
 from clamp_sizer.gmid import load_tables
 from clamp_sizer.mim import corner_cap, unit_capacitances
-from clamp_sizer.ota import Device, OtaSizes, SizingError, check_devices, size_ota
+from clamp_sizer.ota import Device, OtaSizes, SizingError, check_devices, settling_tau, size_ota
 from clamp_sizer.spec import load_spec
 from clamp_sizer.spice import limits_corners
+from clamp_sizer.switches import CRITICAL, RON_CORNERS, SwitchError, signal_levels, size_gate, switch_figures
 from clamp_sizer.zoom import zoom_quantities
 
 MAX_ROUNDS = 4
-FORMAT     = 1
+FORMAT     = 2
 BLOCK      = "integrator1"
+REFUSALS   = (SizingError, BudgetError, SwitchError, AreaError)
+
 
 # The one name of the design file, which size writes and build reads
 def design_path(build_dir):
@@ -26,40 +31,124 @@ def design_path(build_dir):
 
 @dataclass(frozen=True)
 class Design:
+    name:        str
+    spec:        object
+    cs:          object   # budgets.CsResult
+    ota:         OtaSizes
+    rounds:      int
+    critical:    object   # switches.SwitchFigures
+    input_gate:  object
+    dac_gate:    object
+    series:      dict     # corner -> Ohm in series with Cs in the integration phase
+    area:        object   # area.Area
+    candidates:  tuple    # Candidate of every critical switch tried
+
+
+@dataclass(frozen=True)
+class Candidate:
     name:     str
-    spec:     object
-    cs:       object   # budgets.CsResult
-    ota:      OtaSizes
-    rounds:   int
+    design:   object      # Design, or None where a budget refused it
+    outcome:  str
+
+
+# ---------------------------------------------------------------------------
+# Signal ranges
+# ---------------------------------------------------------------------------
+
+# The critical switches sit at the OTA input, which the stored state moves
+def critical_levels(spec):
+    vcm, half = spec.converter.vcm, spec.integrator.state_swing / 2
+    return signal_levels(vcm - half, vcm + half)
+
+
+def input_levels(spec):
+    vcm, half = spec.converter.vcm, zoom_quantities(spec).input_peak / 2
+    return signal_levels(vcm - half, vcm + half)
+
+
+def dac_levels(spec):
+    return signal_levels(spec.converter.vrefn, spec.converter.vrefp)
+
+
+# Ron at the two Ron corners, and the larger of them at the others
+def corner_resistance(figures, corners):
+    return {name: figures.ron[name] if name in figures.ron else figures.worst_ron for name in corners}
 
 
 # ---------------------------------------------------------------------------
 # Sizing
 # ---------------------------------------------------------------------------
 #
-# Cs depends on the pair's offset and the OTA's noise excess, and the OTA on
-# Cs, so the two are sized in turn until Cs and the pair no longer change.
+# For each critical switch, Cs depends on the switch's charge mismatch, the
+# pair's offset and the OTA's noise excess, and the gates and the OTA on Cs,
+# so they are sized in turn until Cs, the gates and the pair no longer
+# change. The switch with the least integrator area wins.
 
-def size_design(spec_path, limits_path, cache_dir, workers=None):
+def size_design(spec_path, limits_path, cache_dir, workers=None, candidates=CRITICAL):
     spec = load_spec(spec_path)
     corners = limits_corners(limits_path)
     tables = load_tables(limits_path, cache_dir, workers=workers)
     units = unit_capacitances(spec.capacitor.unit_side)
     mim = {name: units[corner_cap(corner)] / units["nom"] for name, corner in corners.items()}
 
-    pair_area, excess = INITIAL_PAIR_AREA, None
-    previous = None
+    tried = []
+    for switch in candidates:
+        try:
+            design = size_with(switch, spec, limits_path, corners, tables, units, mim)
+            tried.append(Candidate(switch.name, design, ""))
+        except REFUSALS as error:
+            tried.append(Candidate(switch.name, None, str(error)))
+    return choose(tried)
+
+
+def choose(tried):
+    fits = [candidate for candidate in tried if candidate.design is not None]
+    if not fits:
+        raise SizingError("no critical switch meets every budget: "
+                          + "; ".join(f"{candidate.name}: {candidate.outcome}" for candidate in tried))
+
+    # least area, ties to the candidate listed first
+    best = fits[0]
+    for candidate in fits[1:]:
+        if candidate.design.area.total < best.design.area.total:
+            best = candidate
+    rows = []
+    for candidate in tried:
+        if candidate is best:
+            outcome = "chosen, least area"
+        elif candidate.design is not None:
+            outcome = (f"{candidate.design.area.total:.0f} um2 against {best.design.area.total:.0f} um2")
+        else:
+            outcome = candidate.outcome
+        rows.append(Candidate(candidate.name, candidate.design, outcome))
+    return replace(best.design, candidates=tuple(rows))
+
+
+def size_with(switch, spec, limits_path, corners, tables, units, mim):
+    critical = switch_figures(switch, corners, critical_levels(spec), spec.converter.vcm)
+    tau = settling_tau(spec)
+
+    pair, excess, previous = INITIAL_PAIR, None, None
     for rounds in range(1, MAX_ROUNDS + 1):
-        cs = size_cs(spec, limits_path, pair_area=pair_area, excess=excess)
-        ota = size_ota(spec, cs, tables, corners, mim, limits_path)
-        pair = ota.device("min_p")
-        pair_area = pair.w * pair.l * 1e-12
+        cs = size_cs(spec, limits_path, critical.charge_sigma, pair, excess)
+        cs_at = {name: cs.cs * mim[name] for name in RON_CORNERS}
+        dac = size_gate(corners, dac_levels(spec), cs_at, tau, spec.settling.gate_share)
+        sampling = size_gate(corners, input_levels(spec), cs_at, tau, spec.settling.gate_share)
+        series = {name: critical_ohm + dac_ohm for (name, critical_ohm), dac_ohm in
+                  zip(corner_resistance(critical, corners).items(), corner_resistance(dac, corners).values())}
+        ota = size_ota(spec, cs, tables, corners, mim, limits_path, series)
+        device = ota.device("min_p")
+        pair = (device.w, device.l)
         excess = {name: figures["noise_excess"] for name, figures in ota.notes["predictions"].items()}
-        state = (cs.cs_units, cs.cint_units, pair.w, pair.l)
+        state = (cs.cs_units, cs.cint_units, pair, dac.switch, sampling.switch)
         if state == previous:
-            return Design(BLOCK, spec, cs, ota, rounds)
+            cmfb_units = math.ceil(spec.integrator.cmfb_load / units["nom"] - 1e-9)
+            area = integrator_area(cs.cs_units, cs.cint_units, cmfb_units, units["nom"],
+                                   spec.capacitor.unit_side * 1e6, ota.devices, switch, critical.booster,
+                                   sampling.switch, dac.switch)
+            return Design(BLOCK, spec, cs, ota, rounds, critical, sampling, dac, series, area, ())
         previous = state
-    raise SizingError(f"Cs and the OTA did not settle in {MAX_ROUNDS} rounds")
+    raise SizingError(f"Cs, the gates and the OTA did not settle in {MAX_ROUNDS} rounds")
 
 
 # ---------------------------------------------------------------------------
@@ -97,8 +186,38 @@ def design_text(design, spec_path):
         f"noise_uv      = {cs.worst_noise.total * 1e6:.4f}",
         f"noise_corner  = {toml_value(cs.worst_noise.corner)}",
         f"offset_uv     = {cs.offset.total * 1e6:.4f}",
-        f"switch_ron_kohm = {cs.ron / 1e3:.3f}",
-        f"switch_tau_ns   = {cs.tau * 1e9:.3f}",
+        "",
+    ]
+    for role, figures in (("critical", design.critical), ("input", design.input_gate), ("dac", design.dac_gate)):
+        switch = figures.switch
+        lines += [
+            f"[switches.{role}]",
+            f"boosted       = {toml_value(switch.boosted)}",
+            f"n_device      = {toml_value(switch.n_device)}",
+            f"n_w           = {switch.n_width:.3f}",
+            f"n_l           = {switch.n_length:.3f}",
+        ]
+        if not switch.boosted:
+            lines += [
+                f"p_device      = {toml_value(switch.p_device)}",
+                f"p_w           = {switch.p_width:.3f}",
+                f"p_l           = {switch.p_length:.3f}",
+            ]
+        lines += [f"ron_{name:<9} = {figures.ron[name] / 1e3:.4f}   # kOhm" for name in RON_CORNERS]
+        lines += [
+            f"charge_ac     = {figures.charge * 1e18:.2f}",
+            f"sigma_ac      = {figures.charge_sigma * 1e18:.3f}",
+            f"booster_ff    = {figures.booster * 1e15:.1f}",
+            "",
+        ]
+    area = design.area
+    lines += [
+        "[area]",
+        f"capacitors_um2 = {area.capacitors:.1f}",
+        f"boosters_um2   = {area.boosters:.1f}",
+        f"ota_um2        = {area.ota:.1f}",
+        f"switches_um2   = {area.switches:.1f}",
+        f"total_um2      = {area.total:.1f}",
         "",
         "[ota]",
         f"ibias_ua      = {ota.ibias_ua:g}",
@@ -178,15 +297,42 @@ def region(gm_id):
 def sizing_table(design):
     cs, ota = design.cs, design.ota
     zoom = zoom_quantities(design.spec)
+    critical = design.critical
     lines = [
         f"zoom: OSR {zoom.oversampling_ratio:g}, LSB {zoom.lsb * 1e3:g} mV, input range "
         f"+/-{zoom.input_peak * 1e3:g} mV, residue {zoom.residue_nominal * 1e3:g} mV nominal and "
         f"{zoom.residue_worst * 1e3:g} mV worst",
+        "",
+        f"{'critical switch':<36} {'Cs':>3} {'Ron kOhm':>9} {'sigma aC':>9} {'tail':>5} {'area um2':>9}  outcome",
+    ]
+    for candidate in design.candidates:
+        if candidate.design is None:
+            lines.append(f"{candidate.name:<36} {'-':>3} {'-':>9} {'-':>9} {'-':>5} {'-':>9}  {candidate.outcome}")
+            continue
+        other = candidate.design
+        lines.append(f"{candidate.name:<36} {other.cs.cs_units:3d} {other.critical.worst_ron / 1e3:9.2f} "
+                     f"{other.critical.charge_sigma * 1e18:9.2f} {other.ota.notes['tail_units']:5d} "
+                     f"{other.area.total:9.0f}  {candidate.outcome}")
+    lines += [
+        "",
         f"{design.name}: Cs {cs.cs_units} units ({cs.cs * 1e12:.3f} pF, set by {cs.set_by}), "
         f"Cint {cs.cint_units} units ({cs.cint * 1e12:.3f} pF), {design.rounds} rounds",
         f"noise {cs.worst_noise.total * 1e6:.2f} uV at {cs.worst_noise.corner}, "
-        f"offset {cs.offset.total * 1e6:.2f} uV at 3 sigma, "
-        f"switch {cs.ron / 1e3:.1f} kOhm and {cs.tau * 1e9:.1f} ns at ss_cold",
+        f"offset {cs.offset.total * 1e6:.2f} uV at 3 sigma",
+        "",
+        f"{'switch':<9} {'kind':<36} {'ss_cold kOhm':>13} {'ss_hot kOhm':>12} {'charge aC':>10} {'sigma aC':>9}",
+    ]
+    for role, figures in (("critical", critical), ("input", design.input_gate), ("dac", design.dac_gate)):
+        lines.append(f"{role:<9} {figures.switch.name:<36} {figures.ron['ss_cold'] / 1e3:13.2f} "
+                     f"{figures.ron['ss_hot'] / 1e3:12.2f} {figures.charge * 1e18:10.1f} "
+                     f"{figures.charge_sigma * 1e18:9.2f}")
+    if critical.switch.boosted:
+        lines.append(f"booster {critical.booster * 1e15:.0f} fF, gate {critical.boost['ss_cold']:.3f} V above "
+                     "its source at ss_cold")
+    area = design.area
+    lines += [
+        f"area {area.total:.0f} um2: capacitors {area.capacitors:.0f}, boosters {area.boosters:.0f}, "
+        f"OTA {area.ota:.0f}, switches {area.switches:.0f}",
         "",
         f"{'device':<17} {'kind':<10} {'W um':>7} {'L um':>6} {'nf':>3} {'ID uA':>7} {'gm/ID':>6}  region",
     ]
@@ -196,13 +342,13 @@ def sizing_table(design):
                      f"{point['id_ua']:7.2f} {point['gm_id']:6.2f}  {region(point['gm_id'])}")
     lines += [
         "",
-        f"{'corner':<8} {'gm uS':>7} {'need uS':>8} {'tau ns':>7} {'slew ns':>8} {'settle %':>9} "
-        f"{'gain dB':>8} {'half tail %':>12} {'half W dB':>10}",
+        f"{'corner':<8} {'gm uS':>7} {'need uS':>8} {'tau ns':>7} {'R Cs ns':>8} {'slew ns':>8} "
+        f"{'settle %':>9} {'gain dB':>8} {'half tail %':>12} {'half W dB':>10}",
     ]
     for corner, figures in ota.notes["predictions"].items():
         lines.append(f"{corner:<8} {figures['gm_us']:7.1f} {figures['gm_need_us']:8.1f} "
-                     f"{figures['tau_ns']:7.2f} {figures['slew_ns']:8.2f} {figures['settling_pct']:9.4f} "
-                     f"{figures['gain_db']:8.2f} "
+                     f"{figures['tau_ns']:7.2f} {figures['series_tau_ns']:8.2f} {figures['slew_ns']:8.2f} "
+                     f"{figures['settling_pct']:9.4f} {figures['gain_db']:8.2f} "
                      f"{figures['half_tail_settling_pct']:12.4f} {figures['half_width_gain_db']:10.2f}")
     lines.append(f"supply {ota.notes['supply_ua']:.1f} uA with ibias {ota.ibias_ua:g} uA")
     return "\n".join(lines)

@@ -264,16 +264,6 @@ def table_of(contents):
                  {name: arrays[name] for name in COLUMNS}, key=str(arrays["key"]))
 
 
-def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"no table file {path}")
-    try:
-        return table_of(path.read_bytes())
-    except Exception as error:
-        raise TableError(f"table file {path} is unreadable: {error}") from None
-
-
 def read_record(record):
     try:
         stored = json.loads(record.read_text())

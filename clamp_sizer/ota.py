@@ -105,7 +105,6 @@ DIODE_LENGTHS   = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
 VCN_MULTIPLES   = (1, 2, 3, 4) # vcn branch current in units of ibias
 HEADROOM        = 0.05     # V over the saturation voltage at ss_cold
 BIAS_TOLERANCE  = 0.15     # V, diode VGS against its target at tt
-OUTPUT_SWING    = 0.2      # V per side about vcm, the integrator's largest state
 MAX_TAIL_UNITS  = 60
 SETTLING_CORNER = "ss_hot"
 HEADROOM_CORNER = "ss_cold"
@@ -196,46 +195,72 @@ def limit_of(limits_path, row, bound):
 # Settling need
 # ---------------------------------------------------------------------------
 #
-#   tau      = window linear_share / ln(1 / error)
+#   step     = Cs/Cint (2M + 1) VLSB                  worst output step, differential
+#   k        = (S + step) / step                      S, the stored state the OTA rebuilds
+#   tau      = window linear_share / ln(k / error)
 #   beta     = Cint / (Cint + Cs + Cp)
 #   CLeff    = Cnext + Ccmfb + Cint (Cs + Cp) / (Cint + Cs + Cp)
-#   gm_need  = CLeff / (beta tau) (1 + gm_margin)
+#   tau_ota  = tau - R Cs                             R of the switches in series with Cs
+#   gm_need  = CLeff / (beta tau_ota) (1 + gm_margin)
+#   error    = exp(-window linear_share / (CLeff / (beta gm) + R Cs)) k
 #
 # Cs, Cint and the CMFB capacitors are MiM units and follow the corner's
 # capacitor skew. Cp and the next stage's load are held nominal.
 
 @dataclass(frozen=True)
 class Load:
-    beta:     float
-    c_eff:    float   # F
-    gm_need:  float   # S
+    beta:        float
+    c_eff:       float   # F
+    gm_need:     float   # S
+    tau_series:  float   # s, R Cs of the series switches
 
 
-SETTLING_KEYS = "settling.window, settling.linear_share and settling.error"
+SETTLING_KEYS = "settling.window, settling.linear_share, settling.error and integrator.state_swing"
+
+
+def output_step(spec):
+    return spec.integrator.cs_over_cint * zoom_quantities(spec).residue_worst
+
+
+def state_factor(spec):
+    step = output_step(spec)
+    if not (math.isfinite(step) and step > 0):
+        raise SizingError(f"the worst output step of {step!r} V from integrator.cs_over_cint and the "
+                          "converter's references must be positive")
+    return (abs(spec.integrator.state_swing) + step) / step
 
 
 def settling_tau(spec):
     s = spec.settling
     if not 0 < s.error < 1:
         raise SizingError(f"settling.error of {s.error!r} must lie between 0 and 1")
-    tau = s.window * s.linear_share / math.log(1.0 / s.error)
+    tau = s.window * s.linear_share / math.log(state_factor(spec) / s.error)
     if not (math.isfinite(tau) and tau > 0):
         raise SizingError(f"{SETTLING_KEYS} give a settling time constant of {tau!r} s, which must be positive")
     return tau
 
 
-def settling_load(spec, cs, cint, mim_factor):
+def settling_load(spec, cs, cint, mim_factor, series=0.0):
     integrator = spec.integrator
     cs, cint = cs * mim_factor, cint * mim_factor
     cp = integrator.input_parasitic
     beta = cint / (cint + cs + cp)
     c_eff = (integrator.next_stage_load + integrator.cmfb_load * mim_factor
              + cint * (cs + cp) / (cint + cs + cp))
-    gm_need = c_eff / (beta * settling_tau(spec)) * (1.0 + spec.settling.gm_margin)
+    tau, tau_series = settling_tau(spec), series * cs
+    if not tau_series < tau:
+        raise SizingError(f"the switches in series with Cs take R Cs = {tau_series * 1e9:.2f} ns, all of the "
+                          f"{tau * 1e9:.2f} ns that {SETTLING_KEYS} leave")
+    gm_need = c_eff / (beta * (tau - tau_series)) * (1.0 + spec.settling.gm_margin)
     if not (math.isfinite(gm_need) and gm_need > 0):
         raise SizingError(f"the settling gm need of {gm_need!r} S from Cs {cs!r} F and Cint {cint!r} F "
                           "must be positive")
-    return Load(beta, c_eff, gm_need)
+    return Load(beta, c_eff, gm_need, tau_series)
+
+
+def settling_error(spec, load, gm):
+    tau = load.c_eff / (load.beta * gm) + load.tau_series
+    return math.exp(-spec.settling.window * spec.settling.linear_share / tau) * state_factor(spec), tau
 
 
 def check_settling(spec, predictions):
@@ -251,15 +276,18 @@ def check_settling(spec, predictions):
 # Slewing
 # ---------------------------------------------------------------------------
 #
-#   step     = Cs/Cint (2M + 1) VLSB / 2        output step of one side
-#   t_slew   = step CLeff / (I_tail / 2)        all of one side's change at the full swing of the pair
+#   swing    = (S + step) / 2                    largest change of one output in a phase
+#   t_slew   = swing CLeff / (I_tail / 2)       all of it at the full swing of the pair
 #
-# The bound counts the whole step as slewing, which overstates it, and is
+# The bound counts the whole change as slewing, which overstates it, and is
 # held to slew_share of the window at every corner.
 
+def output_swing(spec):
+    return (abs(spec.integrator.state_swing) + output_step(spec)) / 2.0
+
+
 def slew_time(spec, load, tail_current):
-    step = spec.integrator.cs_over_cint * zoom_quantities(spec).residue_worst / 2.0
-    return step * load.c_eff / (tail_current / 2.0)
+    return output_swing(spec) * load.c_eff / (tail_current / 2.0)
 
 
 # ---------------------------------------------------------------------------
@@ -488,15 +516,15 @@ def bias_diode(table, ibias, width, target, multiples, label):
 # ---------------------------------------------------------------------------
 #
 # Node voltages of one half at a corner, from the diodes and the VGS of each
-# device at its current, with the output at vcm -/+ OUTPUT_SWING. The
+# device at its current, with the output at vcm -/+ output_swing. The
 # saturation voltage is taken as 2 / (gm/ID), which holds from weak to
 # strong inversion within some 20 mV.
 
 HEADROOM_KEYS = {
     "tail":          "converter.vcm",
     "input pair":    "converter.vcm",
-    "nMOS cascode":  "converter.vcm",
-    "pMOS cascode":  "converter.vcm",
+    "nMOS cascode":  "converter.vcm and integrator.state_swing",
+    "pMOS cascode":  "converter.vcm and integrator.state_swing",
     "pMOS source":   "converter.vcm",
 }
 
@@ -509,14 +537,15 @@ def stack_headroom(spec, tables, corner, vdd, points, units, current, vcn, vcp):
     vcp = vdd - p.vgs_at(vcp.multiple * ibias / DIODE_WIDTH_P, VDS["unit"], vcp.length)
 
     source = vcm - points["input"]["vgs"] - BODY["input"]
+    swing = output_swing(spec)
     drain = vcn - points["ncascode"]["vgs"] - BODY["ncascode"]
     upper = vcp + points["pcascode"]["vgs"]
     saturation = {name: 2.0 / points[name]["gm_id"] + HEADROOM for name in points}
     return {
         "tail":              (source, 2.0 / tail["gm_id"] + HEADROOM),
         "input pair":        (drain - source, saturation["input"]),
-        "nMOS cascode":      (vcm - OUTPUT_SWING - drain, saturation["ncascode"]),
-        "pMOS cascode":      (upper - vcm - OUTPUT_SWING, saturation["pcascode"]),
+        "nMOS cascode":      (vcm - swing - drain, saturation["ncascode"]),
+        "pMOS cascode":      (upper - vcm - swing, saturation["pcascode"]),
         "pMOS source":       (vdd - upper, saturation["source"]),
     }
 
@@ -532,13 +561,17 @@ def check_headroom(headroom):
 # Sizer
 # ---------------------------------------------------------------------------
 
-def size_ota(spec, cs_result, tables, corners, mim_factors, limits_path):
+# series maps each corner to the resistance in series with Cs in the
+# integration phase, none when it is left out
+def size_ota(spec, cs_result, tables, corners, mim_factors, limits_path, series=None):
     gain_floor = limit_of(limits_path, "gain", "min") + spec.ota.gain_margin
     supply_max = limit_of(limits_path, "supply_current", "max") * 1e-6
     names = list(corners)
+    series = {name: 0.0 for name in names} if series is None else series
 
     # settling need at every corner
-    loads = {name: settling_load(spec, cs_result.cs, cs_result.cint, mim_factors[name]) for name in names}
+    loads = {name: settling_load(spec, cs_result.cs, cs_result.cint, mim_factors[name], series[name])
+             for name in names}
 
     # input pair for each length that can meet the settling gm
     pairs, misses = {}, []
@@ -619,24 +652,24 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
                               "of settling.slew_share")
 
     # predictions, with the two planted faults
-    t_linear = spec.settling.window * spec.settling.linear_share
     half_width = dict(design, input=(design["input"][0], design["input"][1] / 2, design["input"][2]))
     predictions = {}
     for name in names:
         gm = points[name]["input"]["gm"]
-        tau = loads[name].c_eff / (loads[name].beta * gm)
+        error, tau = settling_error(spec, loads[name], gm)
         half_tail = operating_point(tables.get(NFET, name), current / 2, design["input"][1],
                                     design["input"][0], VDS["input"])
-        tau_half = loads[name].c_eff / (loads[name].beta * half_tail["gm"])
+        half_error, _ = settling_error(spec, loads[name], half_tail["gm"])
         predictions[name] = {
             "gm_us":               gm * 1e6,
             "gm_need_us":          loads[name].gm_need * 1e6,
             "tau_ns":              tau * 1e9,
+            "series_tau_ns":       loads[name].tau_series * 1e9,
             "slew_ns":             slew_time(spec, loads[name], 2 * current) * 1e9,
-            "settling_pct":        100.0 * math.exp(-t_linear / tau),
+            "settling_pct":        100.0 * error,
             "gain_db":             gains[name],
             "half_tail_gm_us":     half_tail["gm"] * 1e6,
-            "half_tail_settling_pct": 100.0 * math.exp(-t_linear / tau_half),
+            "half_tail_settling_pct": 100.0 * half_error,
             "half_width_gain_db":  gain_db(stage_points(tables, name, current, half_width)),
             "noise_excess":        1.0 + points[name]["source"]["gm"] / gm,
         }

@@ -35,6 +35,7 @@ class Integrator:
     next_stage_load:  float   # F per side
     cmfb_load:        float   # F per side
     input_parasitic:  float   # F per side
+    state_swing:      float   # V, largest integrator state, differential
 
 
 @dataclass(frozen=True)
@@ -58,8 +59,9 @@ class Settling:
     error:            float   # fraction
     window:           float   # s
     linear_share:     float   # fraction of the window
-    switch_share:     float
+    clock_share:      float
     slew_share:       float
+    gate_share:       float   # fraction of tau
     gm_margin:        float   # fraction
 
 
@@ -175,6 +177,7 @@ KEYS = (
     Key("integrator", "next_stage_load",  "F",     ">= 0 F",       "<= 100 pF"),
     Key("integrator", "cmfb_load",        "F",     ">= 0 F",       "<= 100 pF"),
     Key("integrator", "input_parasitic",  "F",     ">= 0 F",       "<= 100 pF"),
+    Key("integrator", "state_swing",      "V",     ">= 0 V",       "<= 3.24 V"),
     Key("noise",      "target",           "V",     ">= 0.1 uV",    "<= 10 mV"),
     Key("noise",      "margin",           "%",     ">= 0 %",       "< 50 %"),
     Key("noise",      "cmfb_bias_share",  "%",     ">= 0 %",       "< 100 %"),
@@ -186,8 +189,9 @@ KEYS = (
     Key("settling",   "error",            "%",     "> 0 %",        "< 10 %"),
     Key("settling",   "window",           "s",     "> 0 s",        "<= 500 us"),
     Key("settling",   "linear_share",     "%",     "> 0 %",        "<= 100 %"),
-    Key("settling",   "switch_share",     "%",     ">= 0 %",       "< 100 %"),
+    Key("settling",   "clock_share",      "%",     ">= 0 %",       "< 100 %"),
     Key("settling",   "slew_share",       "%",     ">= 0 %",       "< 100 %"),
+    Key("settling",   "gate_share",       "%",     "> 0 %",        "< 100 %"),
     Key("settling",   "gm_margin",        "%",     ">= 0 %",       "<= 100 %"),
     Key("ota",        "gain_margin",      "dB",    ">= 0 dB",      "<= 40 dB"),
     Key("ota",        "ibias",            "A",     ">= 0.1 uA",    "<= 100 uA"),
@@ -242,9 +246,9 @@ RULES = (
     Rule(("settling.window", "converter.sample_rate"),
          "settling.window must be at most half the period of converter.sample_rate",
          lambda v: 2 * v["settling.window"] * v["converter.sample_rate"] <= 1),
-    Rule(("settling.linear_share", "settling.switch_share", "settling.slew_share"),
+    Rule(("settling.linear_share", "settling.clock_share", "settling.slew_share"),
          "the settling shares must sum to at most 100 %",
-         lambda v: v["settling.linear_share"] + v["settling.switch_share"]
+         lambda v: v["settling.linear_share"] + v["settling.clock_share"]
                    + v["settling.slew_share"] <= 1),
     Rule(("noise.cmfb_bias_share", "noise.flicker_share", "noise.scatter_share"),
          "the noise shares must sum below 100 %",

@@ -25,17 +25,17 @@ The serious findings of the first review are listed below.
    * - R1
      - The offset budget leaves out the charge-injection mismatch of the CDS feedback switch and the Cint switch, which open on nodes holding integrated charge. A minimum lvt gate into 2.1 pF gives about 138 µV at 3σ on a 0.69 pF Cs, against 50 µV.
      - serious
-     - The offset budget adds that mismatch for two switches per side to (Voff/A)², with 80 % of the offset power for injection. It sets Cs at 19 units (3.915 pF) per side in the sizing of the ota1 datasheet, section 3, about twice the plan's 2 pF.
-     - pytest test_budgets, whose injection estimate of 26.1 aC is held against a 30-seed tt_mm run of the switch; open: the offset_mc row of integrator1
+     - The offset budget adds that mismatch for two switches per side to (Voff/A)², with 80 % of the offset power for injection. With the boosted switches of row P4 it sets Cs at 9 units (1.854 pF) per side in the sizing run of the integrator datasheet, section 4.
+     - pytest test_switches, whose charge σ of two switches is held against a 30-seed tt_mm run, and test_budgets for the injection term and the Cs count against hand values; open: the offset_mc row of integrator1
    * - R2
      - Noise sized at nominal capacitance misses 8 µV at ff_hot with low MiM, and the OTA's sampled white noise does not fall with gm.
      - serious
-     - Both noise terms carry the (1 + Cp/Cs)² noise gain at every corner with the kit's MiM corners, and Cs is solved for 8 µV less the 10 % margin and the fixed shares. The OTA's gm is set by settling alone. The noise need is 6 units, below the offset need.
+     - Both noise terms carry the (1 + Cp/Cs)² noise gain at every corner with the kit's MiM corners, and Cs is solved for 8 µV less the 10 % margin and the fixed shares. The OTA's gm is set by settling alone. The noise need is 6 units, below the offset need of 9 units.
      - pytest test_budgets for the kT/C term against 4kT/(OSR vn²) and for a case just past the limit; open: the noise bench and the noise and noise_mc rows
    * - R3
      - The settling time constant was taken as 23.7 ns and gm/ID as 20 at 125 °C, which leaves 0.65 % error at ss_hot with high MiM.
      - serious
-     - The sizer uses τ = 160 ns / ln 2000 = 21.05 ns, the MiM factor of each corner and the 15 % gm margin, and takes the input-pair gm/ID from the tables of each corner. The pair meets the need at every corner, 282.6 µS at ss_hot.
+     - The sizer uses τ = 160 ns / ln(k / 0.0005), with the state factor k of row V2, the MiM factor of each corner and the 15 % gm margin, and takes the input-pair gm/ID from the tables of each corner. The pair meets the need at every corner, 379.5 µS at ss_hot in the sizing run of the integrator datasheet.
      - pytest test_tau_against_hand_value, test_load_against_hand_values and test_settling_corner_gm_against_the_bench; open: the settling rows of integrator1
    * - R4
      - The noise estimate scatters as √(2/N) over 47 judged runs, and the noise bench alone overruns the CI time.
@@ -45,7 +45,7 @@ The serious findings of the first review are listed below.
    * - R5
      - Halving the input-pair W at fixed current changes gm/ID by about 1 dB and ro not at all, so a design with margin still meets 55 dB.
      - serious
-     - The sizer takes the least-area lengths that give 61 dB at every corner and predicts the gain with half the pair width. The fault halved_input_width is a [[fault]] entry and survives, with 62.89 dB at ss_hot against 62.63 dB without it. The design is not weakened to catch it.
+     - The sizer takes the least-area lengths that give 61 dB at every corner and predicts the gain with half the pair width. The fault halved_input_width is a [[fault]] entry and survives, with 62.29 dB at ss_hot against 62.77 dB without it in the sign-off run of the ota1 datasheet, section 5. The design is not weakened to catch it.
      - the halved_input_width fault of `signoff run`, listed as a miss in signoff/pending; pytest test_halved_width_gain_against_the_bench
    * - R6
      - A symmetric integrator without mismatch reads zero offset with or without CDS, so swapped CDS phases pass the offset rows.
@@ -95,8 +95,8 @@ The minor findings of the first review are listed below.
    * - M5
      - The zoom references leave the DAC span at the end codes.
      - minor
-     - The input range is (2^N - 2M) LSB, and codes outside M to 2^N - 1 - M are refused.
-     - pytest test_zoom, end codes included; open: the switches checked over the widest DAC level
+     - The input range is (2^N - 2M) LSB, and codes outside M to 2^N - 1 - M are refused. The DAC gate is sized over the whole DAC range of 0.3 V to 1.5 V.
+     - pytest test_zoom, end codes included; the DAC gate's Ron in the sizing run of the integrator datasheet, section 3.2
    * - M6
      - A static operating point in the φ2 configuration has no DC feedback, and a mismatch sample saturates the output.
      - minor
@@ -135,8 +135,8 @@ The findings of the probes made while planning, and the cases of the second revi
    * - P2
      - A regular-Vt transmission gate has 123 kOhm at mid-rail at ss, 1.62 V and -40 °C.
      - serious
-     - Switches near vcm or the input range use lvt devices.
-     - open: the switches of integrator1
+     - Switches near vcm or the input range use lvt devices. The sizer measures every switch's Ron over its whole signal range at ss_cold and ss_hot.
+     - pytest test_ron_of_a_gate_peaks_at_mid_rail; open: the switches of integrator1 in the settle bench
    * - P3
      - trnoise does not repeat under a fixed seed.
      - minor
@@ -150,8 +150,8 @@ The findings of the probes made while planning, and the cases of the second revi
    * - S2
      - A minimum lvt gate has 27.3 kOhm at 0.9 V at ss_cold, a time constant of 54.6 ns on 2 pF, and widening it raises the injection mismatch and with it Cs and the OTA current.
      - serious
-     - Switch resistance at ss_cold and injection mismatch are solved together before Cs is fixed, with boosted-gate lvt NMOS switches where current or area then fails. At the sized Cs of 3.915 pF, high MiM makes the minimum gate's time constant 121 ns.
-     - pytest test_offset_sets_cs_at_the_default for the figure, through the ss_cold run of the budgets; open: the switch sizing and the settling row of integrator1
+     - The critical switches are boosted lvt NMOS devices chosen by least integrator area among five candidates, as row P4 gives. The minimum lvt gate is refused because its R·Cs alone exceeds τ.
+     - the candidate table of the sizing run in the integrator datasheet, section 3.1; pytest test_least_area_wins_in_both_orders and test_series_switches_just_past_the_settling_limit
    * - S3
      - A settling error divided by the settled output instead of the step passes 0.12 % of the step as 0.049 %.
      - serious
@@ -168,7 +168,52 @@ The findings of the probes made while planning, and the cases of the second revi
      - settle_diff_pct compares the two settling errors, each against its own settled step.
      - open: the vamodel bench and the model_settling row
 
-5. Sign-off figures
+5. Review of the switch change
+------------------------------
+
+The findings of the review of the switch change, and what the project built for each, are listed below. B1 was found while building the switch sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - P4
+     - The critical transmission gates cannot meet settling and offset together. A minimum lvt gate has 27.5 kΩ at 0.9 V at ss_cold and a charge σ of 36 aC for two gates, so the offset needs Cs = 3.8 pF and R·Cs reaches 117 ns.
+     - serious
+     - The sizer measures every candidate's Ron, mean charge and charge σ, solves Cs and the OTA for each, and keeps the least-area candidate that meets every budget. The sizing run chose the boosted nfet_01v8_lvt 0.84/0.35 and refused the minimum gate, whose R·Cs is 108.9 ns against τ = 17.98 ns.
+     - pytest test_switches for Ron against a step response and the charge σ against a 30-seed Monte Carlo; test_design for the choice in both orders; the candidate table of the integrator datasheet, section 3.1
+   * - V1
+     - The DAC switches cannot pass mid-scale DAC levels, and series switch resistance was not in τ.
+     - serious
+     - The DAC gate is an lvt transmission gate sized over 0.3 V to 1.5 V, whose worst level is 0.9 V. The R·Cs of the Cint switch and of the DAC gate at ss_cold and ss_hot come out of τ before the OTA's gm need is set.
+     - pytest test_series_switches_against_hand_value and test_gate_share_just_past_a_width; open: the settling row with the DAC level at mid-scale
+   * - V2
+     - The settling budget leaves out the state that every φ2 rebuilds.
+     - serious
+     - integrator.state_swing (0.3 V differential) is a key of the specification file. The error is budgeted as e^(-t/τ)·(|S| + |step|)/|step|, and the slewing bound counts the state.
+     - pytest test_tau_against_hand_value, test_state_term_just_past_the_settling_limit and test_slew_against_hand_value; open: the settle bench with the state preloaded
+   * - V3
+     - In overload a shared booster at 2.75 V gives the Cint switch 2.21 V gate to source at ff_hot, against 2.079 V.
+     - serious
+     - Each critical switch gets its own booster referred to its OTA-input terminal. The sizer's booster model lifts the gate 90 % of VDD above that terminal, 1.790 V at ff_hot.
+     - open: the booster cell, its booster check and the stress check
+   * - V4
+     - Minor text faults in the plan's booster level and Ron·Cs.
+     - minor
+     - The integrator datasheet states the booster model and each R·Cs with its run.
+     - none needed
+   * - B1
+     - The boosted lvt switch is not flat over the corners. The minimum device has 5.07 kΩ at ss_cold and 9.35 kΩ at ss_hot at the same gate drive, so the plan's 4.3 kΩ at every corner does not hold and the minimum switch leaves the OTA too little of τ.
+     - serious
+     - Ron is measured at both ss_cold and ss_hot, and the wider 0.84 µm switch is chosen. Cs is then set by the offset budget at 9 units, the OTA needs 23 tail units and 54.0 µA, and the plan's expected 6 units and 25 µA are not reached. No limit was eased.
+     - the sizing run in the integrator datasheet, sections 3 and 4; pytest test_boosted_ron_falls_as_the_switch_widens
+
+6. Sign-off figures
 -------------------
 
-The sizing and sign-off figures of ota1, with the planted fault beside the sizer's prediction, are in the ota1 datasheet, sections 3 to 6.
+The sizing and sign-off figures of ota1, with the planted fault beside the sizer's prediction, are in the ota1 datasheet, sections 3 to 6. The switch choice and the integrator's sizing are in the integrator datasheet, sections 3 and 4.

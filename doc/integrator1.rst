@@ -1,10 +1,10 @@
-Integrator1 rules for the parts not built yet
-=============================================
+integrator1 datasheet
+=====================
 
 1. Scope
 --------
 
-The first integrator is specified by the locked limits of integrator1 and planned in the project's architecture document. Only its OTA, ota1, is built so far. This document holds the rules that the integrator's ports, switches and benches must follow when they are built. Each rule answers a case of the second review of the plan, and each case stands on signoff/pending under the row that it threatens until the part is built and the row is met.
+The first integrator is specified by the locked limits of integrator1 and planned in the project's architecture document. Its OTA, ota1, is built and signed off as its own cell, and the sizer now chooses the integrator's switches and capacitors. The integrator's schematic, layout and benches are not built yet. This datasheet gives the sizing of the whole integrator, the rules that its ports, switches and benches must follow when they are built, and the sizing equations. The figures of sections 3 and 4 come from `clamp-sizer size specs/integrator1.toml` as `make build` ran it on 2026-12-20, which is called the sizing run below.
 
 2. Ports
 --------
@@ -16,9 +16,109 @@ The offset bench loads the outputs with the next stage's clocked input switches 
 3. Switches
 -----------
 
-The CDS feedback switch and the Cint switch are sized by solving their on-resistance at ss_cold and their charge-injection mismatch at tt together, before Cs is fixed. A minimum lvt transmission gate (nfet_01v8_lvt 0.42/0.35 and pfet_01v8_lvt 0.84/0.35) has 27.3 kOhm at 0.9 V at ss_cold, where the NMOS is off. With Cs = 2 pF this would be a time constant of 54.6 ns, against the 15 ns or less that the 200 ns window leaves beside the OTA's own settling. The resistance comes from the ss_cold run of the offset budget, which the pytest case test_offset_sets_cs_at_the_default holds to 27.3 kOhm. The offset budget with two such gates per side sets Cs at 3.915 pF, where the time constant at ss_cold with high MiM is 121 ns, as `clamp-sizer size specs/integrator1.toml` prints. Widening the gate raises the injection mismatch as the square root of its gate area, so a wider gate needs a larger Cs and more OTA current. Where the current or area limit then fails, these two positions use small lvt NMOS switches with boosted gates.
+3.1 Critical switches
+~~~~~~~~~~~~~~~~~~~~~
 
-4. Benches
+The CDS feedback switch and the Cint switch open onto nodes that hold integrated charge, so their charge mismatch enters the offset directly. The Cint switch sits on Cint's left plate, at the OTA input. For these two positions per side the sizer tries the candidates below, solves Cs for each from the noise and offset budgets, sizes the DAC and input gates and the OTA for the resulting load, and keeps the candidate with the least integrator area that meets every budget. The table gives the sizing run's outcome for each candidate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 12 12 8 10 20
+
+   * - candidate
+     - Cs (units)
+     - Ron at ss_hot (kΩ)
+     - σ of two switches (aC)
+     - tail units
+     - area (µm²)
+     - outcome
+   * - lvt transmission gate 0.42 + 0.84 / 0.35
+     - 19
+     - 16.76
+     - 36.88
+     - none
+     - none
+     - refused: the series switches take R·Cs = 108.9 ns, more than the whole 17.98 ns of τ
+   * - boosted nfet_01v8_lvt 0.42/0.35
+     - 7
+     - 9.35
+     - 12.31
+     - none
+     - none
+     - refused: no input pair within the input parasitic reaches more than 65 % of the gm need at ss_hot
+   * - boosted nfet_01v8_lvt 0.84/0.35
+     - 9
+     - 3.98
+     - 17.41
+     - 23
+     - 14772
+     - chosen, least area
+   * - boosted nfet_01v8_lvt 1.68/0.35
+     - 13
+     - 1.86
+     - 24.63
+     - none
+     - none
+     - refused: slewing takes 22.3 ns at ss_cold, over the 20 ns slew share
+   * - boosted nfet_01v8 0.42/0.15
+     - 11
+     - 6.00
+     - 20.56
+     - none
+     - none
+     - refused: the pair reaches at most 40 % of the gm need at ss_hot
+
+The Cs counts of the refused candidates are their offset needs, 3·√2·σ / 40.25 µV in units of 206.0 fF, rounded up, and the noise need of 6 units where it is larger. The sizing run prints each Ron and σ, and the reason each candidate lost. The boosted switches lose mostly at ss_hot, where the kit's lvt NMOS has 1.8 times its ss_cold resistance at the same gate drive (9.35 kΩ against 5.07 kΩ for the minimum device).
+
+A boosted switch's gate is lifted by its own booster capacitor Cb to a level above the switch's OTA-input terminal. The sizer's booster model sets that level to VDD·Cb/(Cb + Cgate + Cline), with Cline = 5 fF for the booster's own devices and wire, and takes the least Cb on a 5 fF grid that gives 90 % of VDD. The chosen switch has Cgate = 2.45 fF and Cb = 70 fF, so its gate sits 1.464 V above its source at ss_cold and 1.790 V at ff_hot. The booster cell itself is not built yet, and its measured level will replace this model.
+
+3.2 Transmission gates
+~~~~~~~~~~~~~~~~~~~~~~
+
+The input and DAC switches carry no integrated charge and are lvt transmission gates with a PMOS twice as wide as the NMOS, at L = 0.35 µm. Each is the narrowest of a list of widths whose largest Ron over its signal range, times Cs at ss_cold and at ss_hot with high MiM, is at most settling.gate_share (10 %) of τ. The input gate's range is vcm ± 0.5625 V and the DAC gate's range is 0.3 V to 1.5 V, whose worst level is 0.9 V at mid-scale. In the sizing run both came out at 12.6 + 25.2 µm, with 0.80 kΩ at ss_cold and 0.48 kΩ at ss_hot.
+
+3.3 Switch figures
+~~~~~~~~~~~~~~~~~~
+
+The figures of the chosen switches in the sizing run are listed below. Ron is the largest over five levels of the signal range, from the slope of the current 5 mV either side of each level. The charge is the mean that lands on a held 2 pF at ff_hot when the switch opens, and σ is that of the charge difference of two switches at tt, from the threshold term that the kit's _mm sections switch on with MC_MM_SWITCH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 12 12 13 13
+
+   * - position
+     - switch
+     - Ron at ss_cold (kΩ)
+     - Ron at ss_hot (kΩ)
+     - mean charge at ff_hot (aC)
+     - σ of two switches at tt (aC)
+   * - CDS and Cint
+     - boosted nfet_01v8_lvt 0.84/0.35
+     - 2.21
+     - 3.98
+     - -1866
+     - 17.41
+   * - input, DAC
+     - lvt gate 12.6 + 25.2 / 0.35
+     - 0.80
+     - 0.48
+     - 1788
+     - 201.97
+
+Each figure kind is compared once with a second simulation or a hand value. The pytest case test_ron_against_a_step_response compares the boosted switch's Ron at ss_hot at 0.9 V with the time constant of a 10 mV step through it into 20 pF, within 5 %. The case test_charge_sigma_against_monte_carlo holds σ against the charge difference of two switches over 30 fixed seeds of the tt_mm section, within a factor of 1.5 either way. A run of that case on 2026-12-20 gave 10.99 aC against the model's 12.31 aC for the minimum boosted switch, 21.48 aC against 20.56 aC for the boosted nfet_01v8, and 36.33 aC against 36.88 aC for the minimum transmission gate. The kit's threshold term of nfet_01v8 carries a geometry factor of 4.15 at 0.42/0.15, which the model reads from the device's delvto, and test_threshold_sigma_against_hand_values holds the model to the kit's numbers.
+
+The mean charge of the boosted switch is large because its gate falls by 1.8 V to 2.7 V through the overlap capacitance. It is equal on both sides and moves only the common mode, which the CMFB of integrator1 must absorb.
+
+4. Sizing
+---------
+
+In the sizing run the offset budget set Cs at 9 units of 206.0 fF (1.854 pF per side), above the noise need of 6 units, and Cint at 18 units. The noise is 5.70 µV at ff_hot against the 7.2 µV that the target less its margin allows, and the offset is 40.86 µV at 3σ. The series switches take R·Cs of 6.34 ns at ss_cold and 9.38 ns at ss_hot, both with high MiM, out of τ = 17.98 ns. The OTA then needs 379.5 µS at ss_hot, which 23 tail units of 2 µA give, and the supply current is 54.0 µA. The sizes of ota1 are in the ota1 datasheet.
+
+The area model gives 14772 µm² for the integrator, against the 30000 µm² of the area row. Of that, the MiM array of Cs, Cint and the CMFB units with its dummy ring takes 12544 µm², the four boosters 278 µm², ota1 1347 µm² and the switches 604 µm². The model scales the sum of W·(L + 0.58 µm) over the devices by 4.2, the ratio of the drawn ota1 of 17 tail units (1065.4 µm² in the sign-off run of 2026-12-20 before this sizing) to that sum. It is an estimate until the integrator layout exists.
+
+The plan expected noise to set Cs near 6 units, R·Cs of the critical switch below 10 ns at ss_cold and an OTA of about 25 µA. The sizing run differs for three reasons. First, the kit's boosted lvt switch has 9.35 kΩ at ss_hot, not the 4.3 kΩ over all corners that the plan's probe gave, and the minimum switch then leaves the OTA too little of τ. Second, the state term shrinks τ from 21.05 ns to 17.98 ns. Third, the kit's mismatch model gives the wider 0.84 µm switch 17.41 aC, which needs 9 units for the offset budget. The critical switch's R·Cs at ss_cold with high MiM is 4.65 ns, below the 10 ns that the plan expected. No limit of the specification was eased.
+
+5. Benches
 ----------
 
 The settle bench prints error_pct as 100 |v(200 ns) - v(settled)| / |settled step|. The settled step is the change of the output caused by the residue alone and excludes the stored state, so a larger stored state cannot make the row easier. A settled step that is off Cs/Cint times the residue prints a failing figure.
@@ -27,7 +127,7 @@ The noise bench adds each device's flicker noise to vn_uv. The flicker density c
 
 The vamodel bench prints settle_diff_pct as 100 |e_model - e_extracted| / |e_extracted|. Each e is the settling error at 200 ns relative to that circuit's own settled step, so a model that settles too fast or too slowly fails by the ratio of its error to the circuit's.
 
-5. Sizing equations
+6. Sizing equations
 -------------------
 
 The sizer, `clamp-sizer size`, evaluates the equations below at every corner of the locked limits. Cs and Cint are whole numbers of MiM units and follow the corner's capacitor skew, while the input parasitic Cp and the next stage's load are held at their nominal values. The symbols are listed first.
@@ -72,7 +172,7 @@ The noise of one side in both phases, made differential and reduced to the band,
 
 The excess nf is taken from the sized OTA at each corner, as the ratio of the PMOS source gm to the input pair gm at their common current. Before the OTA is sized the sizer takes nf = 2, the case of sources as strong as the pair, and Cs and the OTA are then sized in turn until neither changes. The cascodes and the tail, the filtering of the φ2 switch noise by the OTA bandwidth, the noise of the DAC levels and of vcm, clock jitter and the next stage's noise are left out of the model.
 
-The offset at 3σ is the sum of two parts, each held to its share of the target less its margin. The switch charge mismatch uses the kit's threshold matching Avt of each device and its oxide thickness, and nsw = 2 switches per side open onto a node that holds integrated charge.
+The offset at 3σ is the sum of two parts, each held to its share of the target less its margin. σVth of a device is the threshold term of its delvto in the kit's models, which the _mm sections switch on. nsw = 2 switches per side open onto a node that holds integrated charge.
 
 .. list-table::
    :header-rows: 1
@@ -80,14 +180,16 @@ The offset at 3σ is the sum of two parts, each held to its share of the target 
 
    * - term
      - equation
-   * - charge mismatch of one gate
-     - σq = ½ Cox √(Avt,n² Wn Ln + Avt,p² Wp Lp), Cox = 3.9 ε0 / tox
+   * - charge mismatch of one device
+     - σq = ½ Cox W L σVth, with Cox = 3.9 ε0 / tox
+   * - difference of two switches
+     - σd = √(2 Σ σq²) over the switch's devices
    * - injection offset
-     - vinj = 3 √(2 nsw) σq / Cs
+     - vinj = 3 √nsw σd / Cs
    * - OTA offset after CDS
-     - vota = 3 √2 Avt,pair / √(Wpair Lpair) / A, with A the gain row's minimum
+     - vota = 3 √2 σVth,pair / A, with A the gain row's minimum
 
-The settling need at each corner is set by the linear share of the window. The OTA's input pair must give at least the gm below, and the predicted error at every corner must meet the settling error of the specification file.
+The OTA is in unity feedback in φ1, so every φ2 rebuilds the stored state S as well as the step. The settling need at each corner is set by the linear share of the window, and the resistance R of the switches in series with Cs in φ2 (the Cint switch and the DAC gate) takes its R·Cs out of τ. For the corners other than ss_cold and ss_hot the larger of the two Ron figures is taken. The OTA's input pair must give at least the gm below, and the predicted error at every corner must meet the settling error of the specification file.
 
 .. list-table::
    :header-rows: 1
@@ -95,11 +197,15 @@ The settling need at each corner is set by the linear share of the window. The O
 
    * - term
      - equation
+   * - worst step, differential
+     - step = (Cs/Cint) (2M + 1) VLSB
+   * - state factor
+     - k = (|S| + step) / step, with S from integrator.state_swing
    * - time constant
-     - τ = window · linear share / ln(1 / error)
+     - τ = window · linear share / ln(k / error)
    * - gm need
-     - gm ≥ CLeff / (β τ) · (1 + gm margin)
-   * - slewing of the worst step
-     - t = (Cs/Cint) (2M + 1) VLSB / 2 · CLeff / (Itail / 2), within the slew share
+     - gm ≥ CLeff / (β (τ - R·Cs)) · (1 + gm margin)
+   * - slewing
+     - t = (|S| + step) / 2 · CLeff / (Itail / 2), within the slew share
    * - predicted error
-     - e = exp(-window · linear share · β gm / CLeff)
+     - e = k · exp(-window · linear share / (CLeff / (β gm) + R·Cs))

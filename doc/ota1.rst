@@ -37,7 +37,7 @@ The ports of ota1 are listed below.
 3. Sizing
 ---------
 
-The sizes below come from `clamp-sizer size specs/integrator1.toml`, run on 2026-12-20 on the gm/ID tables of the seven corners of the locked limits. The offset budget set Cs at 19 units of 206.0 fF (3.915 pF per side), and Cint is 38 units (7.830 pF). The input pair carries the least tail current that meets the settling gm at every corner within the input parasitic of 0.1 pF. The other lengths are the least-area set that gives 55 dB plus the 6 dB margin of the specification file at every corner.
+The sizes below come from `clamp-sizer size specs/integrator1.toml` as `make build` ran it on 2026-12-20, on the gm/ID tables of the seven corners of the locked limits. That run chose the boosted nfet_01v8_lvt 0.84/0.35 as the integrator's critical switch, and the offset budget then set Cs at 9 units of 206.0 fF (1.854 pF per side) and Cint at 18 units (3.709 pF). The integrator datasheet, sections 3 and 4, gives that choice. The OTA's settling load includes the R·Cs of the switches in series with Cs and the stored state of 0.3 V that every integration phase rebuilds. The input pair carries the least tail current that meets the settling gm at every corner within the input parasitic of 0.1 pF, at a width whose VGS at ss_cold leaves the tail its headroom. The other lengths are the least-area set that gives 55 dB plus the 6 dB margin of the specification file at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -53,43 +53,43 @@ The sizes below come from `clamp-sizer size specs/integrator1.toml`, run on 2026
      - region at tt
    * - mtail
      - nfet_01v8
-     - 68.00
+     - 92.00
      - 1.00
-     - 17
-     - 34.00
+     - 23
+     - 46.00
      - 19.30
      - weak
    * - min_p, min_n
      - nfet_01v8
-     - 23.72
+     - 29.28
      - 0.35
-     - 4
-     - 17.00
-     - 20.78
+     - 8
+     - 23.00
+     - 20.57
      - weak
    * - mncas_p, mncas_n
      - nfet_01v8
-     - 8.60
+     - 11.62
      - 0.35
      - 2
-     - 17.00
-     - 18.01
+     - 23.00
+     - 18.00
      - weak
    * - mpcas_p, mpcas_n
      - pfet_01v8
-     - 18.12
+     - 24.55
      - 0.35
-     - 4
-     - 17.00
-     - 14.00
+     - 5
+     - 23.00
+     - 14.01
      - moderate
    * - mpsrc_p, mpsrc_n
      - pfet_01v8
-     - 5.92
+     - 8.02
      - 0.35
-     - 1
-     - 17.00
-     - 10.00
+     - 2
+     - 23.00
+     - 10.01
      - moderate
    * - mbias_ref, mbias_vcp_sink, mbias_vbp_sink
      - nfet_01v8
@@ -124,10 +124,12 @@ The sizes below come from `clamp-sizer size specs/integrator1.toml`, run on 2026
      - 2.48
      - strong
 
+The mirror and bias units are drawn at 0.5 µA per µm of W, so they are 4 µm wide at the 2 µA of ibias. The vcn branch carries ibias here, and the sizer raises it to a few times ibias where its diode would otherwise miss its target by more than 0.15 V, as at 1 µA.
+
 4. Predictions and sign-off
 ---------------------------
 
-The sizer's predictions for every corner are set beside the figures of the whole `signoff run signoff/integrator1.toml` of 2026-12-20 on the extracted ota1 below. The sign-off verdict of that run was SIGNOFF OPEN, with the rows of integrator1 that are not built yet on the pending list.
+The sizer's predictions for every corner are set beside the figures of the whole `signoff run signoff/integrator1.toml` of 2026-12-20 on the extracted ota1 of the sizing above. The sign-off verdict of that run was SIGNOFF OPEN, with the rows of integrator1 that are not built yet on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -140,58 +142,60 @@ The sizer's predictions for every corner are set beside the figures of the whole
      - gain extracted (dB)
      - supply extracted (µA)
    * - tt
-     - 252.4
-     - 353.2
-     - 64.53
-     - 64.85
-     - 39.78
+     - 323.7
+     - 473.2
+     - 64.46
+     - 64.93
+     - 50.90
    * - ss_cold
-     - 282.6
-     - 409.2
-     - 66.56
-     - 63.82
-     - 38.39
+     - 280.3
+     - 547.0
+     - 66.49
+     - 63.52
+     - 49.10
    * - ss_hot
-     - 282.6
-     - 282.6
-     - 62.35
-     - 62.63
-     - 40.33
+     - 379.5
+     - 379.5
+     - 62.29
+     - 62.77
+     - 51.65
    * - ff_cold
-     - 224.3
-     - 413.0
-     - 65.46
-     - 64.09
-     - 39.22
+     - 259.8
+     - 553.2
+     - 65.40
+     - 64.16
+     - 50.13
    * - ff_hot
-     - 224.3
-     - 284.7
-     - 61.41
-     - 63.21
-     - 40.99
+     - 259.8
+     - 382.2
+     - 61.35
+     - 63.51
+     - 52.46
    * - sf
-     - 252.4
-     - 353.9
-     - 64.55
-     - 63.86
-     - 40.10
+     - 323.7
+     - 473.6
+     - 64.47
+     - 63.95
+     - 51.36
    * - fs
-     - 252.4
-     - 353.2
-     - 64.55
-     - 65.62
-     - 39.42
+     - 323.7
+     - 473.7
+     - 64.49
+     - 65.70
+     - 50.38
 
-The predicted supply current is 42.0 µA, the tail and four bias branches at ibias. The Monte Carlo rows of the same run gave a least gain of 64.06 dB and a largest supply current of 42.98 µA over 40 samples at tt. The stretch row psrr read the bench's cap of 120 dB at every corner, and psrr_mc read 75.60 dB at its worst sample. In that run the bench did not yet print the supply-to-output common-mode gain that now shows its supply stimulus arriving.
+The predicted supply current is 54.0 µA, the tail and four bias branches at ibias. The Monte Carlo rows of the same run gave a least gain of 63.35 dB and a largest supply current of 54.37 µA over 40 samples at tt. The stretch row psrr read the bench's cap of 120 dB at every corner, and psrr_mc read 76.44 dB at its worst sample. The bench prints the supply-to-output common-mode gain beside psrr_db, which shows that its supply stimulus reached the cell. No row judges that figure. A `signoff sim` run of 2026-12-20 on the ota1 of 17 tail units read -59.99 dB at tt.
 
-The gain is predicted within 2.8 dB at every corner, and the largest error is 2.7 dB at ss_cold. The tables hold VSB = 0, and the input pair and the NMOS cascode carry a fixed allowance for the threshold rise of their raised sources instead. The pytest case test_predictions_at_tt_against_the_bench holds the prediction at tt to 15 % on gm and 2 dB on gain. The case test_gain_prediction_at_every_corner holds the schematic's gain to 2 dB of the prediction at each corner. It misses by 2.9 dB at ss_cold and stays in as a listed miss.
+The gain is predicted within 3.0 dB at every corner. The largest errors are at ss_cold, where the prediction is 2.97 dB above the extracted gain, and at ff_hot, where it is 2.16 dB below. The tables hold VSB = 0, and the input pair and the NMOS cascode carry a fixed allowance for the threshold rise of their raised sources instead. The pytest case test_predictions_at_tt_against_the_bench holds the prediction at tt to 15 % on gm and 2 dB on gain. The case test_gain_prediction_at_every_corner holds the schematic's gain to 2 dB of the prediction at each corner. In the pytest run of 2026-12-20 it missed by 3.19 dB at ss_cold (63.30 dB on the schematic) and by 2.22 dB at ff_hot (63.57 dB), and both corners stay in as listed misses.
 
-The sizer bounds slewing of the worst residue step at 11.3 ns at ss_cold and ss_hot, against the 20 ns slew share of the window, by counting the whole step as slewing at half the tail current.
+The sizer bounds slewing at 16.7 ns at ss_cold and ss_hot, against the 20 ns slew share of the window, by counting the whole change of one output, half of the 0.3 V state and of the 112.5 mV step, as slewing at half the tail current.
+
+The noise budget takes the OTA's noise excess 1 + gm,source / gm,input from the sized OTA at each corner, 1.486 at tt in the sizing run. The pytest case test_noise_excess_against_the_bench holds it within 5 % of the same ratio from an operating point of the ota bench, which gave 1.470 on the ota1 of 17 tail units.
 
 5. Planted fault
 ----------------
 
-The fault halved_input_width halves the input pair's width after sizing. Its outcome on the extracted ota1 is set beside the sizer's prediction below. The fault survives, because at a fixed tail current the narrower pair moves deeper into weak inversion, which changes gm/ID little and leaves ro of the cascoded branch alone. It stays on the pending list with these figures, and the design is not weakened to catch it.
+The fault halved_input_width halves the input pair's width after sizing. Its outcome on the extracted ota1 is set beside the sizer's prediction below. The fault survives, because at a fixed tail current the narrower pair moves towards strong inversion, which changes gm/ID little and leaves ro of the cascoded branch alone. It stays on the pending list with these figures, and the design is not weakened to catch it.
 
 .. list-table::
    :header-rows: 1
@@ -201,15 +205,15 @@ The fault halved_input_width halves the input pair's width after sizing. Its out
      - sizer prediction
      - sign-off on the extracted ota1
    * - gain without the fault
-     - 62.35 dB
-     - 62.63 dB
+     - 62.29 dB
+     - 62.77 dB
    * - gain with the fault
-     - 61.69 dB
-     - 62.89 dB
+     - 61.56 dB
+     - 62.29 dB
 
-The sizer predicts 1.05 % settling error at ss_hot with half the tail current, which is 21 times the 0.05 % of the settling row. That fault is planted when the settle bench of integrator1 exists.
+The sizer predicts 0.425 % settling error at ss_hot with half the tail current, which is 8.5 times the 0.05 % of the settling row. That fault is planted when the settle bench of integrator1 exists.
 
 6. Run time
 -----------
 
-One run of the ota bench on the extracted netlist took 0.91 to 1.05 s of CPU in three runs of its tt deck from the sign-off above. Its 47 runs over the corners and the Monte Carlo need about 47 s of CPU. The whole `signoff run` took 35 s of wall time on this machine, of which the fault took 25 s.
+The whole `signoff run` of section 4 took 82 s of wall time on this machine with 8 cores, of which the fault took 68 s. An earlier run on the ota1 of 17 tail units measured one run of the ota bench on the extracted netlist at 0.91 to 1.05 s of CPU, so its 47 runs over the corners and the Monte Carlo need about 47 s of CPU.

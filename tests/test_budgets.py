@@ -10,19 +10,20 @@ from pathlib import Path
 import pytest
 from scipy.constants import k as BOLTZMANN
 
-from clamp_sizer.budgets import (MINIMUM_GATE, BudgetError, Gate, cint_units, INITIAL_PAIR_AREA,
-                                 gate_charge_sigma, minimum_gain, noise_at, noise_corners,
-                                 noise_units, offset_at, offset_units, ota_noise, pair_offset,
-                                 size_cs, switch_noise, worst_noise)
+from clamp_sizer.budgets import (INITIAL_PAIR, BudgetError, cint_units, minimum_gain, noise_at, noise_corners,
+                                 noise_units, offset_at, offset_units, ota_noise, pair_offset, size_cs,
+                                 switch_noise, worst_noise)
 from clamp_sizer.mim import MimError, unit_capacitances
 from clamp_sizer.spec import load_spec
 from clamp_sizer.spice import corner_header, limits_corners, run_deck
+from clamp_sizer.switches import boosted, charge_sigma, lvt_gate
 
 ROOT      = Path(__file__).resolve().parents[1]
 SPEC      = load_spec(ROOT / "specs" / "integrator1.toml")
 LIMITS    = ROOT / "signoff" / "integrator1.limits.toml"
 CORNERS   = limits_corners(LIMITS)
 INJECTION = ROOT / "tests" / "cases" / "lvt_gate_injection.sp"
+CHOSEN    = boosted("nfet_01v8_lvt", 0.84, 0.35)
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +32,7 @@ def units():
 
 
 def offset_inputs(units):
-    return units["nom"], gate_charge_sigma(), pair_offset(INITIAL_PAIR_AREA), minimum_gain(LIMITS)
+    return units["nom"], charge_sigma(CHOSEN), pair_offset(*INITIAL_PAIR), minimum_gain(LIMITS)
 
 
 def with_noise_target(target):
@@ -115,29 +116,29 @@ def test_cint_rounds_to_the_nearest_unit():
 # Offset
 # ---------------------------------------------------------------------------
 
-# The kit's sw_mm_vth0 of nfet_01v8 is 3.356 mV um for one device, so a pair
-# of 10 um^2 devices has 3 sqrt(2) 3.356 / sqrt(10) = 4.503 mV at 3 sigma.
+# The kit's sw_mm_vth0 of nfet_01v8 is 3.356 mV um, with the factor
+# (0.064/0.5 + 0.992) (0.245/20 + 0.965) (0.056/10 + 0.999) = 1.0995 of its
+# delvto, so a pair of 20/0.5 devices has 3 sqrt(2) 3.356 1.0995 / sqrt(10) = 4.951 mV.
 def test_pair_offset_against_hand_value():
-    assert pair_offset(10e-12) == pytest.approx(3 * math.sqrt(2) * 3.356e-3 / math.sqrt(10), rel=1e-9)
+    assert pair_offset(20.0, 0.5) == pytest.approx(4.951e-3, rel=1e-3)
 
 
-# Two switches per side and two sides: 3 sqrt(2 * 2) 10 aC / 1 pF = 60 uV
+# Two switches per side: 3 sqrt(2) 10 aC / 1 pF = 42.43 uV for a difference of 10 aC
 def test_injection_term_against_hand_value():
     figures = offset_at(SPEC, 1e-12, 10e-18, 0.0, 1000.0)
-    assert figures.injection == pytest.approx(60e-6, rel=1e-9)
-    assert figures.ota == 0.0 and figures.total == pytest.approx(60e-6, rel=1e-9)
+    assert figures.injection == pytest.approx(42.43e-6, rel=1e-4)
+    assert figures.ota == 0.0 and figures.total == pytest.approx(42.43e-6, rel=1e-4)
 
 
-# Kit values: Avt 5.456 mV um (nfet_01v8_lvt) and 10.89 mV um (pfet_01v8_lvt),
-# tox 4.148 nm, so Cox = 3.9 eps0 / tox = 8.325 fF/um^2 and
-#   sigma(q) = 0.5 Cox sqrt(5.456^2 0.42 0.35 + 10.89^2 0.84 0.35) mV um^2 = 26.07 aC
+# Kit values: Avt 5.456 mV um of nfet_01v8_lvt, tox 4.148 nm, Cox 8.325 fF/um^2,
+#   sigma of two 0.84/0.35 switches = sqrt(2) 0.5 8.325 fF 0.294 5.456 mV / sqrt(0.294) = 17.41 aC
 # The injection share is 50 uV (1 - 0.1) sqrt(1 - 0.2) = 40.25 uV, so
-#   Cs >= 3 sqrt(2 * 2) 26.07 aC / 40.25 uV = 3.886 pF, 18.86 units of 206.0 fF
+#   Cs >= 3 sqrt(2) 17.41 aC / 40.25 uV = 1.835 pF, 8.91 units of 206.0 fF
 def test_cs_units_at_the_default_against_hand_value(units):
-    assert gate_charge_sigma() == pytest.approx(26.07e-18, rel=1e-3)
+    assert charge_sigma(CHOSEN) == pytest.approx(17.41e-18, rel=1e-3)
     assert units["nom"] == pytest.approx(206.0e-15, rel=1e-3)
     unit, sigma, pair, gain = offset_inputs(units)
-    assert offset_units(SPEC, unit, sigma, pair, gain) == 19
+    assert offset_units(SPEC, unit, sigma, pair, gain) == 9
 
 
 def test_gain_comes_from_the_limits():
@@ -156,14 +157,12 @@ def test_offset_just_past_the_limit(units):
 def test_ota_offset_over_its_share_fails(units):
     unit, sigma, _, gain = offset_inputs(units)
     with pytest.raises(BudgetError, match="OTA offset"):
-        offset_units(SPEC, unit, sigma, pair_offset(0.01e-12), gain)
+        offset_units(SPEC, unit, sigma, pair_offset(0.1, 0.1), gain)
 
 
 # The deck holds one gate per side. 30 fixed seeds give 60 gates, whose
-# sigma scatters by about 9 %. The run gives 24.1 aC against the budget's
-# 26.1 aC. The band of 4/3 either way catches a factor of 2.
+# sigma scatters by about 9 %. The band of 4/3 either way catches a factor of 2.
 def test_injection_sigma_against_monte_carlo(tmp_path):
-    assert MINIMUM_GATE == Gate(0.42e-6, 0.35e-6, 0.84e-6, 0.35e-6)
     deck = INJECTION.read_text()
     charges = []
     for seed in range(1, 31):
@@ -171,7 +170,7 @@ def test_injection_sigma_against_monte_carlo(tmp_path):
         figures = run_deck(header + deck, tmp_path, "injection", expect=("charge1_ac", "charge2_ac"))
         charges += [figures["charge1_ac"] * 1e-18, figures["charge2_ac"] * 1e-18]
     measured = statistics.stdev(charges)
-    assert 0.75 <= measured / gate_charge_sigma() <= 4 / 3
+    assert 0.75 <= measured / (charge_sigma(lvt_gate(0.42)) / math.sqrt(2)) <= 4 / 3
     assert len(set(charges)) == len(charges)
 
 
@@ -179,8 +178,8 @@ def test_injection_sigma_against_monte_carlo(tmp_path):
 # Cs
 # ---------------------------------------------------------------------------
 
-def test_offset_sets_cs_at_the_default(tmp_path, units):
-    result = size_cs(SPEC, LIMITS, folder=tmp_path)
+def test_offset_sets_cs_at_the_default(units):
+    result = size_cs(SPEC, LIMITS, charge_sigma(CHOSEN))
     assert result.set_by == "offset"
     assert result.cs_units == result.offset_units > result.noise_units
     assert result.cint_units == 2 * result.cs_units
@@ -189,13 +188,9 @@ def test_offset_sets_cs_at_the_default(tmp_path, units):
     assert result.offset.passes and all(figure.passes for figure in result.noise)
     assert result.noise_margin >= SPEC.noise.margin and result.offset_margin >= SPEC.offset.margin
 
-    # Ron as in the integrator1 rules, section 3, and its time constant on Cs at ss_cold
-    assert result.ron == pytest.approx(27.3e3, rel=0.05)
-    assert result.tau == pytest.approx(result.ron * result.cs_units * units["high"])
 
-
-def test_noise_sets_cs_with_a_tighter_target(tmp_path):
-    result = size_cs(with_noise_target(4e-6), LIMITS, folder=tmp_path)
+def test_noise_sets_cs_with_a_tighter_target():
+    result = size_cs(with_noise_target(4e-6), LIMITS, charge_sigma(CHOSEN))
     assert result.set_by == "noise"
     assert result.cs_units == result.noise_units > result.offset_units
     assert result.worst_noise.passes
@@ -249,6 +244,6 @@ def test_limits_without_gain_row_fail(tmp_path):
 def test_limits_without_named_corner_fail(tmp_path):
     limits = tmp_path / "limits.toml"
     text = LIMITS.read_text()
-    limits.write_text(text.replace('name    = "ff_hot"', 'name    = "ff_warm"'))
-    with pytest.raises(BudgetError, match="ff_hot"):
-        size_cs(SPEC, limits, folder=tmp_path)
+    limits.write_text(text.replace('name    = "tt"', 'name    = "tt_warm"'))
+    with pytest.raises(BudgetError, match="tt"):
+        size_cs(SPEC, limits, charge_sigma(CHOSEN))

@@ -2,6 +2,8 @@
 # test_cli.py  Errors and partial outputs of the commands
 # ---------------------------------------------------------------------------
 
+import shutil
+
 import pytest
 
 from clamp_sizer import design as design_module
@@ -10,7 +12,7 @@ from clamp_sizer.design import design_path, read_design, write_design
 from clamp_sizer.layout.magic import MagicError, run_magic
 from clamp_sizer.ota import SizingError
 
-from conftest import SPEC
+from conftest import SPEC, TABLES
 
 
 # ---------------------------------------------------------------------------
@@ -56,23 +58,35 @@ def test_magic_error_exits_2_and_leaves_nothing(tmp_path, capsys, monkeypatch, d
 
 
 def test_layout_error_exits_2_and_leaves_nothing(tmp_path, capsys, design):
-    path = design_file(tmp_path, design, 'name   = "min_p"\nkind   = "nfet_01v8"\nw      = 23.720\nl      = 0.350',
-                       'name   = "min_p"\nkind   = "nfet_01v8"\nw      = 23.720\nl      = 0.250')
+    pair = design.ota.device("min_p")
+    path = design_file(tmp_path, design, f'name   = "min_p"\nkind   = "nfet_01v8"\nw      = {pair.w:.3f}\n'
+                                         f'l      = {pair.l:.3f}',
+                       f'name   = "min_p"\nkind   = "nfet_01v8"\nw      = {pair.w:.3f}\nl      = 0.250')
     assert "ota1 layout: min_p l = 0.25 um" in failed_build(tmp_path, capsys, path)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("nf     = 17", "nf     = 0", "mtail has nf = 0"),
-    ("nf     = 17", "nf     = 1.5", "mtail has nf = 1.5"),
-    ('kind   = "nfet_01v8"', 'kind   = "nokit_nfet"', "mtail has kind 'nokit_nfet'"),
-    ('name   = "mtail"', 'name   = "mtail_spare"', "lacks mtail; has unknown devices mtail_spare"),
-    ("l      = 1.000", "l      = 0.100", "mtail has l = 0.1 um"),
-    ("l      = 1.000", "l      = 12.000", "mtail has l = 12.0 um"),
-    ("w      = 68.000", "w      = 4.000", "mtail has w = 4.0 um over 17 fingers"),
-    ("w      = 68.000", "w      = 680.000", "mtail has w = 680.0 um over 17 fingers"),
-    ("w      = 68.000", 'w      = "68"', "lacks or garbles"),
-])
-def test_bad_design_file_exits_2_and_names_the_value(tmp_path, capsys, design, old, new, message):
+# Each case edits the first device of the file, mtail
+TAIL_CASES = {
+    "no fingers":      (lambda tail: (f"nf     = {tail.nf}", "nf     = 0"), "mtail has nf = 0"),
+    "half a finger":   (lambda tail: (f"nf     = {tail.nf}", "nf     = 1.5"), "mtail has nf = 1.5"),
+    "unknown kind":    (lambda tail: ('kind   = "nfet_01v8"', 'kind   = "nokit_nfet"'),
+                        "mtail has kind 'nokit_nfet'"),
+    "renamed":         (lambda tail: ('name   = "mtail"', 'name   = "mtail_spare"'),
+                        "lacks mtail; has unknown devices mtail_spare"),
+    "short":           (lambda tail: (f"l      = {tail.l:.3f}", "l      = 0.100"), "mtail has l = 0.1 um"),
+    "long":            (lambda tail: (f"l      = {tail.l:.3f}", "l      = 12.000"), "mtail has l = 12.0 um"),
+    "narrow":          (lambda tail: (f"w      = {tail.w:.3f}", f"w      = {0.4 * tail.nf:.3f}"),
+                        "mtail has w = "),
+    "wide":            (lambda tail: (f"w      = {tail.w:.3f}", f"w      = {21 * tail.nf:.3f}"),
+                        "mtail has w = "),
+    "quoted width":    (lambda tail: (f"w      = {tail.w:.3f}", f'w      = "{tail.w:.3f}"'), "lacks or garbles"),
+}
+
+
+@pytest.mark.parametrize("case", TAIL_CASES)
+def test_bad_design_file_exits_2_and_names_the_value(tmp_path, capsys, design, case):
+    edit, message = TAIL_CASES[case]
+    old, new = edit(design.ota.device("mtail"))
     path = design_file(tmp_path, design, old, new)
     error = failed_build(tmp_path, capsys, path)
     assert str(path) in error and message in error
@@ -110,6 +124,7 @@ def test_failed_size_removes_earlier_outputs(tmp_path, capsys):
     spec = tmp_path / "integrator1.toml"
     spec.write_text(SPEC.read_text().replace('window           = "200 ns"', 'window           = "2 ns"'))
     build = tmp_path / "build"
+    shutil.copytree(TABLES, build / "gmid")
     stale = stale_outputs(build) + [design_path(build)]
     design_path(build).parent.mkdir(parents=True)
     design_path(build).write_text("stale\n")

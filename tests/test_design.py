@@ -2,10 +2,13 @@
 # test_design.py  Design file and the size command
 # ---------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import pytest
 
+from clamp_sizer.area import Area
 from clamp_sizer.cli import main
-from clamp_sizer.design import read_design, sizing_table, write_design
+from clamp_sizer.design import Candidate, choose, read_design, sizing_table, write_design
 from clamp_sizer.ota import SizingError
 
 from conftest import SPEC
@@ -50,7 +53,7 @@ def test_design_file_without_width_fails(tmp_path, design):
 
 def test_design_file_of_another_format_fails(tmp_path, design):
     path = write_design(design, SPEC, tmp_path / "integrator1.toml")
-    path.write_text(path.read_text().replace("format        = 1", "format        = 2"))
+    path.write_text(path.read_text().replace("format        = 2", "format        = 3"))
     with pytest.raises(SizingError, match="format"):
         read_design(path)
 
@@ -81,3 +84,42 @@ def test_garbled_limits_fail(tmp_path, capsys):
 def test_build_without_design_fails(tmp_path, capsys):
     assert main(["build", "--design", str(tmp_path / "absent.toml"), "--build", str(tmp_path)]) == 2
     assert "no design file" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Critical switch choice
+# ---------------------------------------------------------------------------
+
+def sized(design, total):
+    area = Area(capacitors=total, boosters=0.0, ota=0.0, switches=0.0)
+    return replace(design, area=area)
+
+
+def test_least_area_wins_in_both_orders(design):
+    small = Candidate("small", sized(design, 1000.0), "")
+    large = Candidate("large", sized(design, 2000.0), "")
+    refused = Candidate("refused", None, "slewing takes 22.3 ns at ss_cold")
+    for order in ([small, large, refused], [refused, large, small]):
+        chosen = choose(order)
+        assert chosen.area.total == 1000.0
+        outcomes = {row.name: row.outcome for row in chosen.candidates}
+        assert outcomes == {"small": "chosen, least area", "large": "2000 um2 against 1000 um2",
+                            "refused": "slewing takes 22.3 ns at ss_cold"}
+
+
+def test_equal_areas_go_to_the_first_listed(design):
+    first = Candidate("first", sized(design, 1000.0), "")
+    second = Candidate("second", sized(replace(design, rounds=9), 1000.0), "")
+    assert choose([first, second]).rounds == design.rounds
+    assert choose([second, first]).rounds == 9
+
+
+def test_no_fitting_switch_names_every_reason():
+    with pytest.raises(SizingError, match="a: slewing; b: supply current"):
+        choose([Candidate("a", None, "slewing"), Candidate("b", None, "supply current")])
+
+
+def test_sizing_table_lists_every_candidate(design):
+    table = sizing_table(design)
+    for candidate in design.candidates:
+        assert candidate.name in table and candidate.outcome[:40] in table

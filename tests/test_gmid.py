@@ -13,7 +13,7 @@ import pytest
 
 from clamp_sizer import gmid
 from clamp_sizer.gmid import (COLUMNS, OutOfRange, TableError, device_sweep, key_of, key_parts, load_tables,
-                              ngspice_version, read_table, table_path, write_table)
+                              ngspice_version, table_path, write_table)
 from clamp_sizer.spice import SpiceError, corner_header, deck_files, limits_corners, run_deck
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "integrator1.limits.toml"
@@ -187,17 +187,6 @@ def test_damaged_table_is_swept_again(tiny, tmp_path, capsys, device, suffix, da
         assert np.array_equal(tables.get(device, "tt").columns[column],
                               tiny[0].get(device, "tt").columns[column]), column
     assert reload(cache).built == []
-
-
-def test_garbled_table_file_fails_to_read(tiny, tmp_path):
-    cache = copied_cache(tiny, tmp_path)
-    path = table_path(cache, "pfet_01v8", "tt")
-    truncate(path)
-    with pytest.raises(TableError, match="unreadable"):
-        read_table(path)
-    path.unlink()
-    with pytest.raises(TableError, match="no table file"):
-        read_table(path)
 
 
 def test_swept_table_that_does_not_read_back_fails(tmp_path, monkeypatch):

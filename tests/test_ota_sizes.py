@@ -2,6 +2,7 @@
 # test_ota_sizes.py  gm/ID sizer of ota1 against hand values
 # ---------------------------------------------------------------------------
 
+import math
 from dataclasses import replace
 
 import pytest
@@ -22,7 +23,7 @@ def inputs(design):
     corners = limits_corners(LIMITS)
     units = unit_capacitances(design.spec.capacitor.unit_side)
     mim = {name: units[corner_cap(corner)] / units["nom"] for name, corner in corners.items()}
-    return design.spec, design.cs, load_tables(LIMITS, TABLES, workers=2), corners, mim
+    return design.spec, design.cs, load_tables(LIMITS, TABLES, workers=2), corners, mim, design.series
 
 
 def limits_copy(tmp_path, row, bound, value):
@@ -39,9 +40,13 @@ def limits_copy(tmp_path, row, bound, value):
 # Settling need
 # ---------------------------------------------------------------------------
 
+# step 0.5 * 225 mV = 112.5 mV, k = (300 + 112.5) / 112.5 = 3.6667,
+# tau = 200 ns * 0.8 / ln(3.6667 / 0.0005) = 160 / 8.9003 = 17.977 ns
 def test_tau_against_hand_value():
-    # 200 ns * 0.8 / ln 2000
-    assert settling_tau(load_spec(SPEC)) * 1e9 == pytest.approx(21.050, abs=0.001)
+    spec = load_spec(SPEC)
+    assert ota.output_step(spec) == pytest.approx(0.1125)
+    assert ota.state_factor(spec) == pytest.approx(3.6667, abs=1e-4)
+    assert settling_tau(spec) * 1e9 == pytest.approx(17.977, abs=0.001)
 
 
 def test_load_against_hand_values():
@@ -49,7 +54,43 @@ def test_load_against_hand_values():
     load = settling_load(load_spec(SPEC), 2e-12, 4e-12, 1.0)
     assert load.beta == pytest.approx(4 / 6.1)
     assert load.c_eff == pytest.approx(0.4e-12 + 4e-12 * 2.1e-12 / 6.1e-12)
-    assert load.gm_need * 1e6 == pytest.approx(1.7770 / (0.65574 * 21.050) * 1e3 * 1.15, rel=1e-3)
+    assert load.gm_need * 1e6 == pytest.approx(1.7770 / (0.65574 * 17.977) * 1e3 * 1.15, rel=1e-3)
+
+
+# 3 kOhm in series with 2 pF takes 6 ns of the 17.977 ns, so
+# gm_need = 1.777 pF / (0.65574 11.977 ns) 1.15 = 260.2 uS
+def test_series_switches_against_hand_value():
+    spec = load_spec(SPEC)
+    load = settling_load(spec, 2e-12, 4e-12, 1.0, series=3e3)
+    assert load.tau_series == pytest.approx(6e-9)
+    assert load.gm_need * 1e6 == pytest.approx(260.2, rel=1e-3)
+
+    # error = exp(-160 ns / (CLeff / (beta gm) + 6 ns)) k at gm = 300 uS
+    error, tau = ota.settling_error(spec, load, 300e-6)
+    assert tau * 1e9 == pytest.approx(1.7770 / (0.65574 * 0.3) + 6.0, rel=1e-3)
+    assert error == pytest.approx(math.exp(-160 / (9.0331 + 6.0)) * 3.6667, rel=1e-3)
+
+
+# The series switches may take all but a sliver of tau, and no more
+def test_series_switches_just_past_the_settling_limit():
+    spec = load_spec(SPEC)
+    tau = settling_tau(spec)
+    settling_load(spec, 2e-12, 4e-12, 1.0, series=tau / 2e-12 * 0.999)
+    with pytest.raises(SizingError, match="take R Cs"):
+        settling_load(spec, 2e-12, 4e-12, 1.0, series=tau / 2e-12 * 1.001)
+
+
+# The gm that gives exactly the settling error, and 0.1 % less
+def test_state_term_just_past_the_settling_limit():
+    spec = load_spec(SPEC)
+    load = settling_load(spec, 2e-12, 4e-12, 1.0, series=1e3)
+    tau_ota = settling_tau(spec) - load.tau_series
+    exact = load.c_eff / (load.beta * tau_ota)
+    error, _ = ota.settling_error(spec, load, exact)
+    assert error == pytest.approx(spec.settling.error, rel=1e-9)
+    ota.check_settling(spec, {"ss_hot": {"settling_pct": 100 * ota.settling_error(spec, load, exact * 1.001)[0]}})
+    with pytest.raises(SizingError, match="ss_hot"):
+        ota.check_settling(spec, {"ss_hot": {"settling_pct": 100 * ota.settling_error(spec, load, exact * 0.999)[0]}})
 
 
 def test_high_mim_raises_the_need():
@@ -99,22 +140,23 @@ def test_pair_fingers_suit_the_common_centroid(design):
 
 
 def test_gain_floor_just_past_the_design(tmp_path, inputs, design):
-    spec, cs, tables, corners, mim = inputs
+    spec, cs, tables, corners, mim, series = inputs
     worst = min(figures["gain_db"] for figures in design.ota.notes["predictions"].values())
     below = limits_copy(tmp_path, "gain", "min", f"{worst - spec.ota.gain_margin - 0.01:.4f}")
-    assert size_ota(spec, cs, tables, corners, mim, below).devices == design.ota.devices
+    assert size_ota(spec, cs, tables, corners, mim, below, series).devices == design.ota.devices
     above = limits_copy(tmp_path, "gain", "min", f"{worst - spec.ota.gain_margin + 0.01:.4f}")
-    resized = size_ota(spec, cs, tables, corners, mim, above)
+    resized = size_ota(spec, cs, tables, corners, mim, above, series)
     assert resized.devices != design.ota.devices
     assert min(f["gain_db"] for f in resized.notes["predictions"].values()) >= worst + 0.01
 
 
 def test_supply_limit_just_past_the_design(tmp_path, inputs, design):
-    spec, cs, tables, corners, mim = inputs
+    spec, cs, tables, corners, mim, series = inputs
     supply = design.ota.notes["supply_ua"]
-    size_ota(spec, cs, tables, corners, mim, limits_copy(tmp_path, "supply_current", "max", supply + 0.01))
+    size_ota(spec, cs, tables, corners, mim, limits_copy(tmp_path, "supply_current", "max", supply + 0.01), series)
     with pytest.raises(SizingError, match="supply current"):
-        size_ota(spec, cs, tables, corners, mim, limits_copy(tmp_path, "supply_current", "max", supply - 0.01))
+        size_ota(spec, cs, tables, corners, mim, limits_copy(tmp_path, "supply_current", "max", supply - 0.01),
+                 series)
 
 
 def test_headroom_just_past_the_limit():
@@ -128,12 +170,12 @@ def test_headroom_just_past_the_limit():
 
 # The pair widens until its VGS at ss_cold leaves the tail its headroom
 def test_tail_headroom_widens_the_pair(monkeypatch, inputs, design):
-    spec, cs, tables, corners, mim = inputs
+    spec, cs, tables, corners, mim, series = inputs
     have, need = design.ota.notes["headroom"]["tail"]
     monkeypatch.setattr(ota, "HEADROOM", ota.HEADROOM + have - need - 0.001)
-    assert size_ota(spec, cs, tables, corners, mim, LIMITS).devices == design.ota.devices
+    assert size_ota(spec, cs, tables, corners, mim, LIMITS, series).devices == design.ota.devices
     monkeypatch.setattr(ota, "HEADROOM", ota.HEADROOM + 0.002)
-    resized = size_ota(spec, cs, tables, corners, mim, LIMITS)
+    resized = size_ota(spec, cs, tables, corners, mim, LIMITS, series)
     assert resized.device("min_p").w > design.ota.device("min_p").w
     have, need = resized.notes["headroom"]["tail"]
     assert have >= need
@@ -151,14 +193,14 @@ def test_limits_without_gain_row_fail(tmp_path):
 
 
 def test_tables_without_a_corner_fail(inputs):
-    spec, cs, tables, corners, mim = inputs
+    spec, cs, tables, corners, mim, series = inputs
     with pytest.raises(KeyError):
         size_ota(spec, cs, tables, dict(corners, nokit=dict(corners["tt"], name="nokit")),
                  dict(mim, nokit=1.0), LIMITS)
 
 
 def test_unsolvable_settling_names_the_closest_length_and_the_keys(inputs):
-    spec, cs, tables, corners, mim = inputs
+    spec, cs, tables, corners, mim, series = inputs
     hungry = replace(spec, settling=replace(spec.settling, window=20e-9))
     with pytest.raises(SizingError) as failure:
         size_ota(hungry, cs, tables, corners, mim, LIMITS)
@@ -169,7 +211,7 @@ def test_unsolvable_settling_names_the_closest_length_and_the_keys(inputs):
 
 
 def test_closest_length_is_the_one_nearest_the_need(inputs):
-    spec, cs, tables, corners, mim = inputs
+    spec, cs, tables, corners, mim, series = inputs
     hungry = replace(spec, settling=replace(spec.settling, window=20e-9))
     loads = {name: ota.settling_load(hungry, cs.cs, cs.cint, mim[name]) for name in corners}
     misses = []
@@ -188,21 +230,21 @@ def test_closest_length_is_the_one_nearest_the_need(inputs):
 # ---------------------------------------------------------------------------
 
 def test_slew_against_hand_value():
-    # step 0.5 * 225 mV / 2 = 56.25 mV per side, 17 uA into 1.777 pF
+    # (300 + 112.5) / 2 = 206.25 mV per side, 17 uA into 1.777 pF
     spec = load_spec(SPEC)
     load = settling_load(spec, 2e-12, 4e-12, 1.0)
-    assert ota.slew_time(spec, load, 34e-6) * 1e9 == pytest.approx(56.25e-3 * 1.7770e-12 / 17e-6 * 1e9, rel=1e-3)
+    assert ota.slew_time(spec, load, 34e-6) * 1e9 == pytest.approx(206.25e-3 * 1.7770e-12 / 17e-6 * 1e9, rel=1e-3)
 
 
 def test_slew_share_just_past_the_design(inputs, design):
-    spec, cs, tables, corners, mim = inputs
+    spec, cs, tables, corners, mim, series = inputs
     slowest = max(figures["slew_ns"] for figures in design.ota.notes["predictions"].values()) * 1e-9
     window = spec.settling.window
     roomy = replace(spec, settling=replace(spec.settling, slew_share=(slowest + 1e-11) / window))
-    size_ota(roomy, cs, tables, corners, mim, LIMITS)
+    size_ota(roomy, cs, tables, corners, mim, LIMITS, series)
     tight = replace(spec, settling=replace(spec.settling, slew_share=(slowest - 1e-11) / window))
     with pytest.raises(SizingError, match="slewing"):
-        size_ota(tight, cs, tables, corners, mim, LIMITS)
+        size_ota(tight, cs, tables, corners, mim, LIMITS, series)
 
 
 # ---------------------------------------------------------------------------
@@ -211,8 +253,8 @@ def test_slew_share_just_past_the_design(inputs, design):
 
 @pytest.mark.parametrize("ibias", [1e-6, 3e-6])
 def test_sizes_at_other_reference_currents(inputs, design, ibias):
-    spec, cs, tables, corners, mim = inputs
-    sizes = size_ota(replace(spec, ota=replace(spec.ota, ibias=ibias)), cs, tables, corners, mim, LIMITS)
+    spec, cs, tables, corners, mim, series = inputs
+    sizes = size_ota(replace(spec, ota=replace(spec.ota, ibias=ibias)), cs, tables, corners, mim, LIMITS, series)
     notes = sizes.notes
     assert abs(notes["vcn_tt"] - notes["vcn_target"]) <= ota.BIAS_TOLERANCE
     assert abs(notes["vcp_tt"] - notes["vcp_target"]) <= ota.BIAS_TOLERANCE

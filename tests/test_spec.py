@@ -69,6 +69,7 @@ DEFAULT_VALUES = {
     "integrator.next_stage_load":  0.3e-12,
     "integrator.cmfb_load":        0.1e-12,
     "integrator.input_parasitic":  0.1e-12,
+    "integrator.state_swing":      0.3,
     "noise.target":                8e-6,
     "noise.margin":                0.10,
     "noise.cmfb_bias_share":       0.05,
@@ -80,8 +81,9 @@ DEFAULT_VALUES = {
     "settling.error":              0.0005,
     "settling.window":             200e-9,
     "settling.linear_share":       0.80,
-    "settling.switch_share":       0.10,
+    "settling.clock_share":       0.10,
     "settling.slew_share":         0.10,
+    "settling.gate_share":         0.10,
     "settling.gm_margin":          0.15,
     "ota.gain_margin":             6.0,
     "ota.ibias":                   2e-6,
@@ -147,6 +149,8 @@ LIMIT_CASES = [
     ("integrator.cmfb_load",       "high", "100 pF",     "101 pF",     {}),
     ("integrator.input_parasitic", "low",  "0 F",        "-1 fF",      {}),
     ("integrator.input_parasitic", "high", "100 pF",     "101 pF",     {}),
+    ("integrator.state_swing",     "low",  "0 V",        "-1 mV",      {}),
+    ("integrator.state_swing",     "high", "3.24 V",     "3.25 V",     {}),
     ("noise.target",               "low",  "0.1 uV",     "0.09 uV",    {}),
     ("noise.target",               "high", "10 mV",      "10.1 mV",    {}),
     ("noise.margin",               "low",  "0 %",        "-1 %",       {}),
@@ -172,14 +176,16 @@ LIMIT_CASES = [
     ("settling.window",            "high", "500 us",     "501 us",     {"converter.sample_rate": "1 kHz",
                                                                         "converter.bandwidth": "100 Hz"}),
     ("settling.linear_share",      "low",  "0.1 %",      "0 %",        {}),
-    ("settling.linear_share",      "high", "100 %",      "101 %",      {"settling.switch_share": "0 %",
+    ("settling.linear_share",      "high", "100 %",      "101 %",      {"settling.clock_share": "0 %",
                                                                         "settling.slew_share": "0 %"}),
-    ("settling.switch_share",      "low",  "0 %",        "-1 %",       {}),
-    ("settling.switch_share",      "high", "99.9 %",     "100 %",      {"settling.linear_share": "0.1 %",
+    ("settling.clock_share",      "low",  "0 %",        "-1 %",       {}),
+    ("settling.clock_share",      "high", "99.9 %",     "100 %",      {"settling.linear_share": "0.1 %",
                                                                         "settling.slew_share": "0 %"}),
     ("settling.slew_share",        "low",  "0 %",        "-1 %",       {}),
     ("settling.slew_share",        "high", "99.9 %",     "100 %",      {"settling.linear_share": "0.1 %",
-                                                                        "settling.switch_share": "0 %"}),
+                                                                        "settling.clock_share": "0 %"}),
+    ("settling.gate_share",        "low",  "0.1 %",      "0 %",        {}),
+    ("settling.gate_share",        "high", "99.9 %",     "100 %",      {}),
     ("settling.gm_margin",         "low",  "0 %",        "-1 %",       {}),
     ("settling.gm_margin",         "high", "100 %",      "101 %",      {}),
     ("ota.gain_margin",            "low",  "0 dB",       "-1 dB",      {}),
@@ -219,7 +225,7 @@ VCM_HIGH  = ("converter.vcm", "converter.vrefp")
 BAND      = ("converter.bandwidth", "converter.sample_rate")
 OVER      = ("converter.over_range", "converter.coarse_bits")
 WINDOW    = ("settling.window", "converter.sample_rate")
-SETTLING  = ("settling.linear_share", "settling.switch_share", "settling.slew_share")
+SETTLING  = ("settling.linear_share", "settling.clock_share", "settling.slew_share")
 NOISE     = ("noise.cmfb_bias_share", "noise.flicker_share", "noise.scatter_share")
 
 CROSS_FAILS = {
@@ -237,7 +243,7 @@ CROSS_FAILS = {
     "window raised":             ({"settling.window": "251 ns"},                            WINDOW),
     "sample rate raised":        ({"converter.sample_rate": "3 MHz"},                       WINDOW),
     "linear share raised":       ({"settling.linear_share": "81 %"},                        SETTLING),
-    "switch share raised":       ({"settling.switch_share": "11 %"},                        SETTLING),
+    "clock share raised":       ({"settling.clock_share": "11 %"},                        SETTLING),
     "noise shares at 100 %":     ({"noise.cmfb_bias_share": "50 %", "noise.flicker_share": "40 %",
                                    "noise.scatter_share": "10 %"},                          NOISE),
 }
@@ -247,7 +253,7 @@ CROSS_HOLDS = {
     "over range at its top":     {"converter.over_range": 15},
     "window at half period":     {"settling.window": "250 ns"},
     "period at twice window":    {"converter.sample_rate": "2.5 MHz"},
-    "settling shares at 100 %":  {"settling.linear_share": "70 %", "settling.switch_share": "20 %",
+    "settling shares at 100 %":  {"settling.linear_share": "70 %", "settling.clock_share": "20 %",
                                   "settling.slew_share": "10 %"},
     "noise shares below 100 %":  {"noise.cmfb_bias_share": "50 %", "noise.flicker_share": "40 %",
                                   "noise.scatter_share": "9.9 %"},

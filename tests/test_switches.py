@@ -1,0 +1,177 @@
+# ---------------------------------------------------------------------------
+# test_switches.py  Switch figures against hand values and second decks
+# ---------------------------------------------------------------------------
+
+import math
+import statistics
+from pathlib import Path
+
+import pytest
+
+from clamp_sizer import switches
+from clamp_sizer.spice import SpiceError, corner_header, limits_corners, run_deck
+from clamp_sizer.switches import (SwitchError, boost_level, boosted, booster_capacitance, charge_sigma,
+                                  lvt_gate, signal_levels, size_gate, switch_figures, threshold_sigma)
+
+ROOT    = Path(__file__).resolve().parents[1]
+LIMITS  = ROOT / "signoff" / "integrator1.limits.toml"
+CASES   = ROOT / "tests" / "cases"
+CORNERS = limits_corners(LIMITS)
+CHOSEN  = boosted("nfet_01v8_lvt", 0.84, 0.35)
+
+
+# ---------------------------------------------------------------------------
+# Kit mismatch model
+# ---------------------------------------------------------------------------
+
+# Avt of the kit: 5.456 mV um (nfet_01v8_lvt), 10.89 mV um (pfet_01v8_lvt),
+# 3.356 mV um (nfet_01v8, with the factor of its delvto)
+def test_threshold_sigma_against_hand_values():
+    assert threshold_sigma("nfet_01v8_lvt", 0.42, 0.35) == pytest.approx(5.456e-3 / math.sqrt(0.147), rel=1e-6)
+    assert threshold_sigma("pfet_01v8_lvt", 0.84, 0.35) == pytest.approx(10.89e-3 / math.sqrt(0.294), rel=1e-6)
+
+    # (0.008 8/0.15 + 0.992) (0.035 7/0.42 + 0.965) (0.001 56/0.063 + 0.999) = 4.1469
+    factor = (0.064 / 0.15 + 0.992) * (0.245 / 0.42 + 0.965) * (0.056 / 0.063 + 0.999)
+    assert factor == pytest.approx(4.1469, abs=1e-4)
+    assert threshold_sigma("nfet_01v8", 0.42, 0.15) == pytest.approx(3.356e-3 / math.sqrt(0.063) * factor,
+                                                                      rel=1e-6)
+
+
+MODEL = """
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
+Msky130_fd_pr__nfet_01v8_lvt  d g s b nlowvt_model l = {l} w = {w}
++ delvto = {swx_vth*2+sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+.ends sky130_fd_pr__nfet_01v8_lvt
+"""
+
+
+def test_threshold_sigma_reads_a_small_model():
+    assert threshold_sigma("nfet_01v8_lvt", 1.0, 4.0, text=MODEL) == pytest.approx(5.456e-3 / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (MODEL.replace("nfet_01v8_lvt  d g s b  mult", "nfet_01v8_hvt  d g s b  mult"), "no subcircuit"),
+    (MODEL.replace("+ delvto", "+ deltox"), "no delvto"),
+    (MODEL.replace("MC_MM_SWITCH", "MC_NOKIT_SWITCH"), "MC_NOKIT_SWITCH"),
+    (MODEL.replace("sqrt(l*w*mult)}", "sqrt(l*w*mult)"), "no closing brace"),
+    (MODEL.replace("swx_vth*2+", "swx_vth*2+*"), "not readable"),
+    (MODEL.replace("sqrt(l*w*mult)", "log(l*w*mult)"), "cannot read"),
+    (MODEL.replace("*AGAUSS(0,1.0,1)", ""), "threshold mismatch of 0"),
+])
+def test_garbled_model_fails(text, message):
+    with pytest.raises(SwitchError, match=message):
+        threshold_sigma("nfet_01v8_lvt", 1.0, 1.0, text=text)
+
+
+def test_device_without_area_fails():
+    with pytest.raises(SwitchError, match="no area"):
+        threshold_sigma("nfet_01v8_lvt", 0.0, 0.35)
+
+
+# ---------------------------------------------------------------------------
+# Charge mismatch against a Monte Carlo of two switches
+# ---------------------------------------------------------------------------
+
+# 30 fixed seeds of the tt_mm section; the sigma of 30 samples scatters by
+# about 13 %, and the band catches a factor of 2 either way.
+def test_charge_sigma_against_monte_carlo(tmp_path):
+    deck = (CASES / "switch_pair_charge.sp").read_text()
+    level = 0.9 + boost_level(CHOSEN, CORNERS["tt"]["vdd"])
+    deck = deck.replace(".param vg = 2.36", f".param vg = {level:.6g}")
+    charges = []
+    for seed in range(1, 31):
+        figures = run_deck(corner_header(CORNERS["tt"], mismatch=True, seed=seed) + deck, tmp_path, "pair",
+                           expect=("charge_ac",))
+        charges.append(figures["charge_ac"] * 1e-18)
+    assert len(set(charges)) == len(charges)
+    assert 1 / 1.5 <= statistics.stdev(charges) / charge_sigma(CHOSEN) <= 1.5
+
+
+# one device: sqrt(2) 0.5 Cox W L sigma(Vth), Cox = 3.9 eps0 / 4.148 nm = 8.325 fF/um^2
+def test_charge_sigma_against_hand_value():
+    sigma_vth = 5.456e-3 / math.sqrt(0.84 * 0.35)
+    hand = math.sqrt(2) * 0.5 * 8.325e-15 * 0.84 * 0.35 * sigma_vth
+    assert charge_sigma(CHOSEN) == pytest.approx(hand, rel=1e-3)
+    gate = lvt_gate(0.42)
+    n = 0.5 * 8.325e-15 * 0.147 * 5.456e-3 / math.sqrt(0.147)
+    p = 0.5 * 8.325e-15 * 0.294 * 10.89e-3 / math.sqrt(0.294)
+    assert charge_sigma(gate) == pytest.approx(math.sqrt(2 * (n ** 2 + p ** 2)), rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Ron against a step through the switch
+# ---------------------------------------------------------------------------
+
+def test_ron_against_a_step_response(tmp_path):
+    hot = CORNERS["ss_hot"]
+    boost = boost_level(CHOSEN, hot["vdd"])
+    deck = (CASES / "switch_rc_step.sp").read_text().replace(".param boost = 1.47", f".param boost = {boost:.6g}")
+    step = run_deck(corner_header(hot) + deck, tmp_path, "step", expect=("ron_ohm",))["ron_ohm"]
+    figures = switch_figures(CHOSEN, CORNERS, (0.9,), 0.9, tmp_path)
+    assert figures.ron["ss_hot"] == pytest.approx(step, rel=0.05)
+
+
+def test_ron_of_a_gate_peaks_at_mid_rail():
+    figures = switch_figures(lvt_gate(1.68), CORNERS, signal_levels(0.3, 1.5), 0.9)
+    cold = figures.ron_levels["ss_cold"]
+    assert figures.levels == (0.3, 0.6, 0.9, 1.2, 1.5)
+    assert max(cold) == cold[2] == figures.ron["ss_cold"]
+    assert cold[2] > 2 * cold[0] and cold[2] > 2 * cold[4]
+
+
+def test_boosted_ron_falls_as_the_switch_widens():
+    narrow = switch_figures(boosted("nfet_01v8_lvt", 0.42, 0.35), CORNERS, (0.9,), 0.9)
+    wide = switch_figures(CHOSEN, CORNERS, (0.9,), 0.9)
+    for name in switches.RON_CORNERS:
+        assert 1.7 < narrow.ron[name] / wide.ron[name] < 2.6
+
+
+# ---------------------------------------------------------------------------
+# Booster model
+# ---------------------------------------------------------------------------
+
+# Cgate = 8.325 fF/um^2 0.84 0.35 = 2.448 fF, load 7.448 fF, 9 load = 67.0 fF,
+# rounded up to 70 fF, level 1.62 70 / 77.448 = 1.4642 V
+def test_booster_against_hand_value():
+    assert booster_capacitance(CHOSEN) == pytest.approx(70e-15, rel=1e-9)
+    assert boost_level(CHOSEN, 1.62) == pytest.approx(1.62 * 70 / 77.448, rel=1e-3)
+    assert booster_capacitance(lvt_gate(0.42)) == 0.0
+
+
+# ---------------------------------------------------------------------------
+# Gate sizing
+# ---------------------------------------------------------------------------
+
+def test_gate_share_just_past_a_width():
+    levels = signal_levels(0.3, 1.5)
+    cs_at = {"ss_cold": 2e-12, "ss_hot": 2e-12}
+    figures = switch_figures(lvt_gate(4.2), CORNERS, levels, levels[2])
+    worst = max(figures.ron[name] * cs_at[name] for name in switches.RON_CORNERS)
+    tau = 20e-9
+    assert size_gate(CORNERS, levels, cs_at, tau, worst / tau * 1.001).switch == lvt_gate(4.2)
+    assert size_gate(CORNERS, levels, cs_at, tau, worst / tau * 0.999).switch == lvt_gate(6.3)
+    with pytest.raises(SwitchError, match="gate_share"):
+        size_gate(CORNERS, levels, cs_at, tau, 1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Missing and garbled inputs
+# ---------------------------------------------------------------------------
+
+def test_missing_ron_corner_fails():
+    corners = {name: corner for name, corner in CORNERS.items() if name != "ss_hot"}
+    with pytest.raises(SwitchError, match="ss_hot"):
+        switch_figures(CHOSEN, corners, (0.9,), 0.9)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 0.5), (float("nan"), 1.0)])
+def test_garbled_signal_range_fails(low, high):
+    with pytest.raises(SwitchError, match="not a range"):
+        signal_levels(low, high)
+
+
+def test_unknown_device_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        switch_figures(boosted("nfet_nokit", 0.42, 0.35), CORNERS, (0.9,), 0.9, tmp_path)
