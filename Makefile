@@ -12,7 +12,7 @@ CONFIG      := signoff/integrator1.toml
 SPEC        := specs/integrator1.toml
 BUILD       := build
 
-.PHONY: all build netlist test pytest signoff clean
+.PHONY: all build netlist test pytest signoff booster clean
 
 all: build
 
@@ -57,6 +57,14 @@ signoff: build
 	esac
 
 test: pytest signoff
+
+# The whole booster check, every corner on the schematic and the extracted
+# boot1. It is not part of test while boot1 misses its stress limit, which
+# pytest holds as a listed miss at ss_cold.
+booster: build
+	signoff extract $(CONFIG) boot1
+	$(PYTHON) -m clamp_sizer.checks.booster $(BUILD)/netlist/boot1.spice \
+	    --extracted $(BUILD)/extracted/boot1.spice --folder $(BUILD)/booster
 
 clean:
 	rm -rf $(BUILD)

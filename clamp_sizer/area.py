@@ -15,13 +15,13 @@ from dataclasses import dataclass
 #
 # DEVICE_FACTOR is the ratio of the drawn ota1 to its sum of W (L + DIFFUSION),
 # 1065.4 um^2 to 250.9 um^2 in the signoff run of 2026-12-20 on the ota1 of
-# 17 tail units. BOOSTER_DEVICES stands for the precharge, pass and
-# pull-down devices of one booster until that cell is drawn.
+# 17 tail units. BOOSTER_DEVICES is the drawn boot1 of 77.9 um^2 in a signoff
+# run of 2026-12-20 less its MiM of side 5.83 um with the gap.
 
 MIM_GAP          = 1.2      # um between units
 DIFFUSION        = 0.58     # um of source and drain beside a gate
 DEVICE_FACTOR    = 4.2
-BOOSTER_DEVICES  = 20.0     # um^2
+BOOSTER_DEVICES  = 28.5     # um^2
 CRITICAL_COUNT   = 4        # CDS and Cint switches of both sides
 GATE_COUNT       = 2        # input or DAC gates, one a side
 

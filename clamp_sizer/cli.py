@@ -25,10 +25,14 @@ ERRORS = (SpecError, SizingError, BudgetError, MimError, TableError, OutOfRange,
 # Outputs
 # ---------------------------------------------------------------------------
 
+CELLS = ("ota1", "boot1")
+
+
 # Everything that make test or signoff run could judge
 def built_outputs(build_dir):
     build_dir = Path(build_dir)
-    return ([build_dir / "netlist" / "ota1.spice", build_dir / "gds" / "ota1.gds"]
+    return ([build_dir / folder / f"{cell}.{suffix}" for cell in CELLS
+             for folder, suffix in (("netlist", "spice"), ("gds", "gds"))]
             + sorted((build_dir / "layout").glob("*.mag")))
 
 
@@ -53,26 +57,32 @@ def size(args):
 
 
 def build(args):
-    from clamp_sizer.design import design_path, read_design
-    from clamp_sizer.generators.ota1 import write_netlist
+    from clamp_sizer.design import design_path, read_booster, read_design
+    from clamp_sizer.generators import boot1, ota1
     build_dir = Path(args.build)
     design = Path(args.design) if args.design else design_path(build_dir)
-    netlist = build_dir / "netlist" / "ota1.spice"
-    partial = netlist.with_suffix(".partial")
+    netlists = {cell: build_dir / "netlist" / f"{cell}.spice" for cell in CELLS}
+    partials = [netlist.with_suffix(".partial") for netlist in netlists.values()]
     remove(built_outputs(build_dir))
 
-    # the netlist lands only once the layout beside it is drawn
+    # the netlists land only once the layouts beside them are drawn
     try:
-        sizes = read_design(design)
-        write_netlist(sizes, partial)
+        sizes, booster = read_design(design), read_booster(design)
+        if booster is None:
+            raise SizingError(f"{design} has no [booster], which the boosted critical switches need")
+        ota1.write_netlist(sizes, netlists["ota1"].with_suffix(".partial"))
+        boot1.write_netlist(booster, netlists["boot1"].with_suffix(".partial"))
         if not args.netlist_only:
-            from clamp_sizer.layout.ota1 import build_layout
-            print(f"wrote {build_layout(sizes, build_dir)}")
-        os.replace(partial, netlist)
+            from clamp_sizer.layout import boot1 as boot1_layout, ota1 as ota1_layout
+            print(f"wrote {ota1_layout.build_layout(sizes, build_dir)}")
+            print(f"wrote {boot1_layout.build_layout(booster, build_dir)}")
+        for netlist in netlists.values():
+            os.replace(netlist.with_suffix(".partial"), netlist)
     except BaseException:
-        remove([partial] + built_outputs(build_dir))
+        remove(partials + built_outputs(build_dir))
         raise
-    print(f"wrote {netlist}")
+    for netlist in netlists.values():
+        print(f"wrote {netlist}")
     return 0
 
 

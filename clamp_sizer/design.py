@@ -4,18 +4,23 @@
 
 import math
 import os
+import tempfile
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from clamp_sizer.area import AreaError, integrator_area
+from clamp_sizer.booster import BoosterSizes, booster_devices, booster_sizes
 from clamp_sizer.budgets import INITIAL_PAIR, BudgetError, size_cs
+from clamp_sizer.checks.booster import check_run
+from clamp_sizer.generators.boot1 import write_netlist as write_booster
 from clamp_sizer.gmid import load_tables
 from clamp_sizer.mim import corner_cap, unit_capacitances
 from clamp_sizer.ota import Device, OtaSizes, SizingError, check_devices, settling_tau, size_ota
 from clamp_sizer.spec import load_spec
 from clamp_sizer.spice import limits_corners
-from clamp_sizer.switches import CRITICAL, RON_CORNERS, SwitchError, signal_levels, size_gate, switch_figures
+from clamp_sizer.switches import (CRITICAL, RON_CORNERS, SwitchError, booster_capacitance, named, signal_levels,
+                                  size_gate, switch_figures)
 from clamp_sizer.zoom import zoom_quantities
 
 MAX_ROUNDS = 4
@@ -41,6 +46,7 @@ class Design:
     dac_gate:    object
     series:      dict     # corner -> Ohm in series with Cs in the integration phase
     area:        object   # area.Area
+    booster:     object   # booster.BoosterSizes, None for an unboosted switch
     candidates:  tuple    # Candidate of every critical switch tried
 
 
@@ -124,8 +130,27 @@ def choose(tried):
     return replace(best.design, candidates=tuple(rows))
 
 
+# The boosted level at the end of a phase, on the boot1 schematic driving the switch
+def measured_boost(switch, spec, corners, units):
+    sizes = booster_sizes(booster_capacitance(switch), units["nom"], spec.capacitor.unit_side * 1e6)
+    levels = {}
+    with tempfile.TemporaryDirectory(prefix="boot1_") as scratch:
+        netlist = Path(scratch) / "boot1.spice"
+        write_booster(sizes, netlist)
+        for name in RON_CORNERS:
+            run = check_run("schematic", netlist, named(corners, name), "normal", Path(scratch) / name,
+                            switch=switch)
+            if run.levels is None:
+                raise SwitchError(f"boot1 with {switch.name} gave no level at {name}: {run.failures()[0]}")
+            levels[name] = run.levels.least
+    return sizes, levels
+
+
 def size_with(switch, spec, limits_path, corners, tables, units, mim):
-    critical = switch_figures(switch, corners, critical_levels(spec), spec.converter.vcm)
+    booster, boost = None, None
+    if switch.boosted:
+        booster, boost = measured_boost(switch, spec, corners, units)
+    critical = switch_figures(switch, corners, critical_levels(spec), spec.converter.vcm, boost=boost)
     tau = settling_tau(spec)
 
     pair, excess, previous = INITIAL_PAIR, None, None
@@ -146,7 +171,7 @@ def size_with(switch, spec, limits_path, corners, tables, units, mim):
             area = integrator_area(cs.cs_units, cs.cint_units, cmfb_units, units["nom"],
                                    spec.capacitor.unit_side * 1e6, ota.devices, switch, critical.booster,
                                    sampling.switch, dac.switch)
-            return Design(BLOCK, spec, cs, ota, rounds, critical, sampling, dac, series, area, ())
+            return Design(BLOCK, spec, cs, ota, rounds, critical, sampling, dac, series, area, booster, ())
         previous = state
     raise SizingError(f"Cs, the gates and the OTA did not settle in {MAX_ROUNDS} rounds")
 
@@ -204,10 +229,19 @@ def design_text(design, spec_path):
                 f"p_l           = {switch.p_length:.3f}",
             ]
         lines += [f"ron_{name:<9} = {figures.ron[name] / 1e3:.4f}   # kOhm" for name in RON_CORNERS]
+        if switch.boosted:
+            lines += [f"boost_{name:<7} = {figures.boost[name]:.4f}   # V" for name in RON_CORNERS]
         lines += [
             f"charge_ac     = {figures.charge * 1e18:.2f}",
             f"sigma_ac      = {figures.charge_sigma * 1e18:.3f}",
             f"booster_ff    = {figures.booster * 1e15:.1f}",
+            "",
+        ]
+    if design.booster is not None:
+        lines += [
+            "[booster]",
+            f"cap_ff        = {design.booster.cap * 1e15:.1f}",
+            f"cap_side_um   = {design.booster.cap_side:.3f}",
             "",
         ]
     area = design.area
@@ -277,6 +311,25 @@ def read_design(path):
                     notes={"predictions": ota.get("prediction", {})})
 
 
+def read_booster(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path} is not a readable design file: {error}") from error
+    if "booster" not in data:
+        return None
+    try:
+        cap, side = number(data["booster"], "cap_ff") * 1e-15, number(data["booster"], "cap_side_um")
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path} lacks or garbles the booster's {error}") from error
+    if not (0 < cap < 10e-12 and 1.0 <= side <= 100.0):
+        raise SizingError(f"{path} has a booster of {cap * 1e15:g} fF on a side of {side:g} um, "
+                          "outside 0 to 10 pF and 1 to 100 um")
+    return BoosterSizes(booster_devices(), side, cap)
+
+
 def number(entry, key):
     value = entry[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -328,7 +381,7 @@ def sizing_table(design):
                      f"{figures.charge_sigma * 1e18:9.2f}")
     if critical.switch.boosted:
         lines.append(f"booster {critical.booster * 1e15:.0f} fF, gate {critical.boost['ss_cold']:.3f} V above "
-                     "its source at ss_cold")
+                     f"its source at ss_cold and {critical.boost['ss_hot']:.3f} V at ss_hot on the boot1 schematic")
     area = design.area
     lines += [
         f"area {area.total:.0f} um2: capacitors {area.capacitors:.0f}, boosters {area.boosters:.0f}, "

@@ -633,8 +633,9 @@ def assemble(spec, tables, corners, loads, units, current, design, points, gains
     vcp = bias_diode(tables.get(PFET, "tt"), ibias, DIODE_WIDTH_P, vcp_target, (1,), "vcp")
 
     # supply, tail and bias branches
+    # whole units of ibias, so a supply on the limit is met, and float rounding is not a miss
     supply = (units + 3 + vcn.multiple) * ibias
-    if supply > supply_max:
+    if supply > supply_max * (1 + 1e-9):
         raise SizingError(f"supply current {supply * 1e6:.1f} uA exceeds {supply_max * 1e6:g} uA. Lower "
                           f"ota.ibias, or relax the settling need ({SETTLING_KEYS}, settling.gm_margin)")
 

@@ -347,23 +347,30 @@ def named(corners, name):
 MEASURED = {}
 
 
-def switch_figures(switch, corners, levels, charge_level, folder=None):
+# boost maps the Ron corners to a boosted switch's gate level above its
+# source, as its booster cell reaches it; the booster model stands in where
+# it is None
+def switch_figures(switch, corners, levels, charge_level, folder=None, boost=None):
     levels = tuple(levels)
     if not levels:
         raise SwitchError(f"no signal level to measure {switch.name} at")
-    key = (switch, levels, charge_level, json.dumps(corners, sort_keys=True))
+    key = (switch, levels, charge_level, json.dumps(corners, sort_keys=True),
+           json.dumps(boost, sort_keys=True))
     if key not in MEASURED:
-        MEASURED[key] = measure(switch, corners, levels, charge_level, folder)
+        MEASURED[key] = measure(switch, corners, levels, charge_level, folder, boost)
     return MEASURED[key]
 
 
-def measure(switch, corners, levels, charge_level, folder):
+def measure(switch, corners, levels, charge_level, folder, measured_boost):
     ron, ron_levels, boost = {}, {}, {}
     with tempfile.TemporaryDirectory(prefix="switch_") as scratch:
         folder = Path(folder or scratch)
         for name in RON_CORNERS:
             corner = named(corners, name)
-            boost[name] = boost_level(switch, corner["vdd"]) if switch.boosted else 0.0
+            boost[name] = 0.0
+            if switch.boosted:
+                boost[name] = (boost_level(switch, corner["vdd"]) if measured_boost is None
+                               else measured_boost[name])
             names = [f"ron{index}" for index in range(len(levels))]
             figures = run_deck(corner_header(corner) + ron_deck(switch, levels, boost[name]),
                                folder / "ron", f"ron_{name}", expect=names)

@@ -200,8 +200,8 @@ The findings of the review of the switch change, and what the project built for 
    * - V3
      - In overload a shared booster at 2.75 V gives the Cint switch 2.21 V gate to source at ff_hot, against 2.079 V.
      - serious
-     - Each critical switch gets its own booster referred to its OTA-input terminal. The sizer's booster model lifts the gate 90 % of VDD above that terminal, 1.790 V at ff_hot.
-     - open: the booster cell, its booster check and the stress check
+     - Each critical switch gets its own booster, boot1, referred to its OTA-input terminal. It lifts the gate 1.466 V above that terminal at ss_cold and 1.717 V at ff_hot on the schematic.
+     - the booster check of boot1 (boot1 datasheet, section 4), which still fails as rows B2 to B4 give; open: the stress check of integrator1
    * - V4
      - Minor text faults in the plan's booster level and Ron·Cs.
      - minor
@@ -212,6 +212,33 @@ The findings of the review of the switch change, and what the project built for 
      - serious
      - Ron is measured at both ss_cold and ss_hot, and the wider 0.84 µm switch is chosen. Cs is then set by the offset budget at 9 units, the OTA needs 23 tail units and 54.0 µA, and the plan's expected 6 units and 25 µA are not reached. No limit was eased.
      - the sizing run in the integrator datasheet, sections 3 and 4; pytest test_boosted_ron_falls_as_the_switch_widens
+
+The findings below came from the booster check of boot1, the first build of the cell of row V3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - B2
+     - The cascode of the gate line's pull-down holds the boosted line on its drain over a bulk on vss, 2.44 to 2.76 V drain to bulk in every phase, against VDD plus 5 %.
+     - serious
+     - open: an isolated p-well for the device, with the pull-down returned to the bottom plate, as the boot1 datasheet, section 5, gives.
+     - pytest test_schematic_passes_at_ss_cold, a listed miss; `make booster`
+   * - B3
+     - On each rising clk edge the bottom plate floats and is pulled 0.19 to 0.26 V below vss, so four devices of boot1 exceed the limit by up to 0.18 V for under a nanosecond.
+     - serious
+     - open: the bottom plate must be held until mtrk takes it.
+     - pytest test_schematic_passes_at_ss_cold, a listed miss; `make booster`
+   * - B4
+     - With track held at 0.54 or 0.80 V and the plate at 0.147 V, the switch's gate stands 1.83 to 2.34 V above the plate it closes onto.
+     - serious
+     - open: judged by the integrator's stress check with the OTA in place. A lower lift cannot meet both this limit and 1.40 V of level at ss_cold.
+     - the overload cases of the booster check, boot1 datasheet, section 4
 
 6. Sign-off figures
 -------------------

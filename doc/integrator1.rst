@@ -4,7 +4,7 @@ integrator1 datasheet
 1. Scope
 --------
 
-The first integrator is specified by the locked limits of integrator1 and planned in the project's architecture document. Its OTA, ota1, is built and signed off as its own cell, and the sizer now chooses the integrator's switches and capacitors. The integrator's schematic, layout and benches are not built yet. This datasheet gives the sizing of the whole integrator, the rules that its ports, switches and benches must follow when they are built, and the sizing equations. The figures of sections 3 and 4 come from `clamp-sizer size specs/integrator1.toml` as `make build` ran it on 2026-12-20, which is called the sizing run below.
+The first integrator is specified by the locked limits of integrator1 and planned in the project's architecture document. Its OTA, ota1, and the bootstrap cell of its critical switches, boot1, are built and drawn as cells of their own, and the sizer chooses the integrator's switches and capacitors. The integrator's schematic, layout and benches are not built yet. This datasheet gives the sizing of the whole integrator, the rules that its ports, switches and benches must follow when they are built, and the sizing equations. The figures of sections 3 and 4 come from `clamp-sizer size specs/integrator1.toml` as the last `make build` of 2026-12-20 ran it, which is called the sizing run below.
 
 2. Ports
 --------
@@ -45,13 +45,13 @@ The CDS feedback switch and the Cint switch open onto nodes that hold integrated
      - 12.31
      - none
      - none
-     - refused: no input pair within the input parasitic reaches more than 65 % of the gm need at ss_hot
+     - refused: no input pair within the input parasitic reaches more than 58 % of the gm need at ss_hot
    * - boosted nfet_01v8_lvt 0.84/0.35
      - 9
-     - 3.98
+     - 4.00
      - 17.41
      - 23
-     - 14772
+     - 14824
      - chosen, least area
    * - boosted nfet_01v8_lvt 1.68/0.35
      - 13
@@ -66,11 +66,11 @@ The CDS feedback switch and the Cint switch open onto nodes that hold integrated
      - 20.56
      - none
      - none
-     - refused: the pair reaches at most 40 % of the gm need at ss_hot
+     - refused: the pair reaches at most 27 % of the gm need at ss_hot
 
 The Cs counts of the refused candidates are their offset needs, 3·√2·σ / 40.25 µV in units of 206.0 fF, rounded up, and the noise need of 6 units where it is larger. The sizing run prints each Ron and σ, and the reason each candidate lost. The boosted switches lose mostly at ss_hot, where the kit's lvt NMOS has 1.8 times its ss_cold resistance at the same gate drive (9.35 kΩ against 5.07 kΩ for the minimum device).
 
-A boosted switch's gate is lifted by its own booster capacitor Cb to a level above the switch's OTA-input terminal. The sizer's booster model sets that level to VDD·Cb/(Cb + Cgate + Cline), with Cline = 5 fF for the booster's own devices and wire, and takes the least Cb on a 5 fF grid that gives 90 % of VDD. The chosen switch has Cgate = 2.45 fF and Cb = 70 fF, so its gate sits 1.464 V above its source at ss_cold and 1.790 V at ff_hot. The booster cell itself is not built yet, and its measured level will replace this model.
+A boosted switch's gate is lifted by its own booster cell, boot1, to a level above the switch's OTA-input terminal. The sizer sizes the booster capacitor Cb with a model, VDD·Cb/(Cb + Cgate + Cline) with Cline = 5 fF for the cell's own devices and wire, as the least Cb on a 5 fF grid that gives 90 % of VDD. It then runs the boot1 schematic with that Cb driving the candidate switch at ss_cold and ss_hot, and takes the level it reaches at the end of a phase for the switch's Ron. The chosen switch has Cgate = 2.45 fF and Cb = 70 fF, and its gate sits 1.466 V above its source at ss_cold and 1.458 V at ss_hot on the boot1 schematic, against 1.464 V at 1.62 V in the model. The mean charge at ff_hot is taken with the model's level of 1.790 V. The boot1 datasheet gives the cell.
 
 3.2 Transmission gates
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -94,8 +94,8 @@ The figures of the chosen switches in the sizing run are listed below. Ron is th
      - σ of two switches at tt (aC)
    * - CDS and Cint
      - boosted nfet_01v8_lvt 0.84/0.35
-     - 2.21
-     - 3.98
+     - 2.20
+     - 4.00
      - -1866
      - 17.41
    * - input, DAC
@@ -112,11 +112,11 @@ The mean charge of the boosted switch is large because its gate falls by 1.8 V t
 4. Sizing
 ---------
 
-In the sizing run the offset budget set Cs at 9 units of 206.0 fF (1.854 pF per side), above the noise need of 6 units, and Cint at 18 units. The noise is 5.70 µV at ff_hot against the 7.2 µV that the target less its margin allows, and the offset is 40.86 µV at 3σ. The series switches take R·Cs of 6.34 ns at ss_cold and 9.38 ns at ss_hot, both with high MiM, out of τ = 17.98 ns. The OTA then needs 379.5 µS at ss_hot, which 23 tail units of 2 µA give, and the supply current is 54.0 µA. The sizes of ota1 are in the ota1 datasheet.
+In the sizing run the offset budget set Cs at 9 units of 206.0 fF (1.854 pF per side), above the noise need of 6 units, and Cint at 18 units. The noise is 5.69 µV at ff_hot against the 7.2 µV that the target less its margin allows, and the offset is 40.79 µV at 3σ. The series switches take R·Cs of 6.33 ns at ss_cold and 9.43 ns at ss_hot, both with high MiM, out of τ = 17.98 ns. The OTA then needs 381.8 µS at ss_hot, which 23 tail units of 2 µA give, and the supply current is 54.0 µA. The sizes of ota1 are in the ota1 datasheet.
 
-The area model gives 14772 µm² for the integrator, against the 30000 µm² of the area row. Of that, the MiM array of Cs, Cint and the CMFB units with its dummy ring takes 12544 µm², the four boosters 278 µm², ota1 1347 µm² and the switches 604 µm². The model scales the sum of W·(L + 0.58 µm) over the devices by 4.2, the ratio of the drawn ota1 of 17 tail units (1065.4 µm² in the sign-off run of 2026-12-20 before this sizing) to that sum. It is an estimate until the integrator layout exists.
+The area model gives 14824 µm² for the integrator, against the 30000 µm² of the area row. Of that, the MiM array of Cs, Cint and the CMFB units with its dummy ring takes 12544 µm², the four boosters 312 µm², ota1 1365 µm² and the switches 604 µm². The model scales the sum of W·(L + 0.58 µm) over the devices by 4.2, the ratio of the drawn ota1 of 17 tail units (1065.4 µm² in the sign-off run of 2026-12-20 before this sizing) to that sum, and takes each booster as its MiM with a 1.2 µm gap and 28.5 µm² of devices, from the drawn boot1 of 77.9 µm². It is an estimate until the integrator layout exists.
 
-The plan expected noise to set Cs near 6 units, R·Cs of the critical switch below 10 ns at ss_cold and an OTA of about 25 µA. The sizing run differs for three reasons. First, the kit's boosted lvt switch has 9.35 kΩ at ss_hot, not the 4.3 kΩ over all corners that the plan's probe gave, and the minimum switch then leaves the OTA too little of τ. Second, the state term shrinks τ from 21.05 ns to 17.98 ns. Third, the kit's mismatch model gives the wider 0.84 µm switch 17.41 aC, which needs 9 units for the offset budget. The critical switch's R·Cs at ss_cold with high MiM is 4.65 ns, below the 10 ns that the plan expected. No limit of the specification was eased.
+The plan expected noise to set Cs near 6 units, R·Cs of the critical switch below 10 ns at ss_cold and an OTA of about 25 µA. The sizing run differs for three reasons. First, the kit's boosted lvt switch has 9.35 kΩ at ss_hot, not the 4.3 kΩ over all corners that the plan's probe gave, and the minimum switch then leaves the OTA too little of τ. Second, the state term shrinks τ from 21.05 ns to 17.98 ns. Third, the kit's mismatch model gives the wider 0.84 µm switch 17.41 aC, which needs 9 units for the offset budget. The critical switch's R·Cs at ss_cold with high MiM is 4.63 ns, below the 10 ns that the plan expected. No limit of the specification was eased.
 
 5. Benches
 ----------

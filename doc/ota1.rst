@@ -61,11 +61,11 @@ The sizes below come from `clamp-sizer size specs/integrator1.toml` as `make bui
      - weak
    * - min_p, min_n
      - nfet_01v8
-     - 29.28
+     - 31.60
      - 0.35
      - 8
      - 23.00
-     - 20.57
+     - 20.74
      - weak
    * - mncas_p, mncas_n
      - nfet_01v8
@@ -142,55 +142,55 @@ The sizer's predictions for every corner are set beside the figures of the whole
      - gain extracted (dB)
      - supply extracted (µA)
    * - tt
-     - 323.7
-     - 473.2
-     - 64.46
-     - 64.93
-     - 50.90
+     - 325.3
+     - 477.1
+     - 64.52
+     - 64.87
+     - 50.95
    * - ss_cold
-     - 280.3
-     - 547.0
-     - 66.49
-     - 63.52
-     - 49.10
+     - 280.0
+     - 552.7
+     - 66.55
+     - 63.50
+     - 49.17
    * - ss_hot
-     - 379.5
-     - 379.5
-     - 62.29
-     - 62.77
-     - 51.65
+     - 381.8
+     - 381.8
+     - 62.34
+     - 62.70
+     - 51.71
    * - ff_cold
-     - 259.8
-     - 553.2
-     - 65.40
-     - 64.16
-     - 50.13
+     - 260.9
+     - 557.9
+     - 65.45
+     - 64.09
+     - 50.18
    * - ff_hot
-     - 259.8
-     - 382.2
-     - 61.35
-     - 63.51
-     - 52.46
+     - 260.9
+     - 384.8
+     - 61.40
+     - 63.40
+     - 52.51
    * - sf
-     - 323.7
-     - 473.6
-     - 64.47
-     - 63.95
-     - 51.36
+     - 325.3
+     - 478.0
+     - 64.54
+     - 63.89
+     - 51.41
    * - fs
-     - 323.7
-     - 473.7
-     - 64.49
-     - 65.70
-     - 50.38
+     - 325.3
+     - 477.1
+     - 64.54
+     - 65.64
+     - 50.44
 
-The predicted supply current is 54.0 µA, the tail and four bias branches at ibias. The Monte Carlo rows of the same run gave a least gain of 63.35 dB and a largest supply current of 54.37 µA over 40 samples at tt. The stretch row psrr read the bench's cap of 120 dB at every corner, and psrr_mc read 76.44 dB at its worst sample. The bench prints the supply-to-output common-mode gain beside psrr_db, which shows that its supply stimulus reached the cell. No row judges that figure. A `signoff sim` run of 2026-12-20 on the ota1 of 17 tail units read -59.99 dB at tt.
+The predicted supply current is 54.0 µA, the tail and four bias branches at ibias. The Monte Carlo rows of the same run gave a least gain of 64.20 dB and a largest supply current of 55.81 µA over 40 samples at tt. The stretch row psrr read the bench's cap of 120 dB at every corner, and psrr_mc read 76.65 dB at its worst sample. The bench prints the supply-to-output common-mode gain beside psrr_db, which shows that its supply stimulus reached the cell. No row judges that figure. A `signoff sim` run of 2026-12-20 on the ota1 of 17 tail units read -59.99 dB at tt.
 
-The gain is predicted within 3.0 dB at every corner. The largest errors are at ss_cold, where the prediction is 2.97 dB above the extracted gain, and at ff_hot, where it is 2.16 dB below. The tables hold VSB = 0, and the input pair and the NMOS cascode carry a fixed allowance for the threshold rise of their raised sources instead. The pytest case test_predictions_at_tt_against_the_bench holds the prediction at tt to 15 % on gm and 2 dB on gain. The case test_gain_prediction_at_every_corner holds the schematic's gain to 2 dB of the prediction at each corner. In the pytest run of 2026-12-20 it missed by 3.19 dB at ss_cold (63.30 dB on the schematic) and by 2.22 dB at ff_hot (63.57 dB), and both corners stay in as listed misses.
+The gain is predicted within 3.1 dB at every corner. The largest errors are at ss_cold, where the prediction is 3.05 dB above the extracted gain, and at ff_hot, where it is 2.00 dB below. The tables hold VSB = 0, and the input pair and the NMOS cascode carry a fixed allowance for the threshold rise of their raised sources instead. The pytest case test_predictions_at_tt_against_the_bench holds the prediction at tt to 15 % on gm and 2 dB on gain. The case test_gain_prediction_at_every_corner holds the schematic's gain to 2 dB of the prediction at each corner. In the last pytest run of 2026-12-20 it missed by 3.27 dB at ss_cold (63.28 dB on the schematic) and by 2.06 dB at ff_hot (63.46 dB), and both corners stay in as listed misses.
 
 The sizer bounds slewing at 16.7 ns at ss_cold and ss_hot, against the 20 ns slew share of the window, by counting the whole change of one output, half of the 0.3 V state and of the 112.5 mV step, as slewing at half the tail current.
 
-The noise budget takes the OTA's noise excess 1 + gm,source / gm,input from the sized OTA at each corner, 1.486 at tt in the sizing run. The pytest case test_noise_excess_against_the_bench holds it within 5 % of the same ratio from an operating point of the ota bench, which gave 1.470 on the ota1 of 17 tail units.
+The noise budget takes the OTA's noise excess 1 + gm,source / gm,input from the sized OTA at each corner, 1.48 at tt in the sizing run. The pytest case test_noise_excess_against_the_bench holds it within 5 % of the same ratio from an operating point of the ota bench, which gave 1.470 on the ota1 of 17 tail units.
 
 5. Planted fault
 ----------------
@@ -205,15 +205,15 @@ The fault halved_input_width halves the input pair's width after sizing. Its out
      - sizer prediction
      - sign-off on the extracted ota1
    * - gain without the fault
-     - 62.29 dB
-     - 62.77 dB
+     - 62.34 dB
+     - 62.70 dB
    * - gain with the fault
-     - 61.56 dB
-     - 62.29 dB
+     - 61.67 dB
+     - 62.42 dB
 
 The sizer predicts 0.425 % settling error at ss_hot with half the tail current, which is 8.5 times the 0.05 % of the settling row. That fault is planted when the settle bench of integrator1 exists.
 
 6. Run time
 -----------
 
-The whole `signoff run` of section 4 took 82 s of wall time on this machine with 8 cores, of which the fault took 68 s. An earlier run on the ota1 of 17 tail units measured one run of the ota bench on the extracted netlist at 0.91 to 1.05 s of CPU, so its 47 runs over the corners and the Monte Carlo need about 47 s of CPU.
+The whole `signoff run` of section 4, with ota1 and boot1, took about 3 minutes of wall time on this machine with 8 cores, most of it in the fault, whose build sizes the integrator again. An earlier run on the ota1 of 17 tail units measured one run of the ota bench on the extracted netlist at 0.91 to 1.05 s of CPU, so its 47 runs over the corners and the Monte Carlo need about 47 s of CPU.

@@ -41,8 +41,8 @@ def failed_build(tmp_path, capsys, design, *extra):
     assert main(["build", "--design", str(design), "--build", str(build), *extra]) == 2
     error = capsys.readouterr().err
     assert "Traceback" not in error
-    left = [path for path in stale + built_outputs(build) + [build / "netlist" / "ota1.partial"]
-            if path.exists()]
+    partials = [build / "netlist" / f"{cell}.partial" for cell in ("ota1", "boot1")]
+    left = [path for path in stale + built_outputs(build) + partials if path.exists()]
     assert not left, f"a failed build left {left}"
     return error
 
@@ -90,6 +90,23 @@ def test_bad_design_file_exits_2_and_names_the_value(tmp_path, capsys, design, c
     path = design_file(tmp_path, design, old, new)
     error = failed_build(tmp_path, capsys, path)
     assert str(path) in error and message in error
+
+
+def test_design_without_booster_exits_2(tmp_path, capsys, design):
+    path = write_design(design, SPEC, tmp_path / "design.toml")
+    text = path.read_text()
+    start = text.index("[booster]")
+    path.write_text(text[:start] + text[text.index("[area]"):])
+    assert "has no [booster]" in failed_build(tmp_path, capsys, path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cap_side_um   = ", 'cap_side_um   = "5.83"  # ', "lacks or garbles the booster"),
+    ("cap_ff        = ", "cap_ff        = -", "outside 0 to 10 pF"),
+])
+def test_garbled_booster_exits_2(tmp_path, capsys, design, old, new, message):
+    path = design_file(tmp_path, design, old, new)
+    assert message in failed_build(tmp_path, capsys, path)
 
 
 def test_missing_device_is_named(tmp_path, design):
@@ -150,8 +167,9 @@ def test_netlist_only_build_removes_the_old_layout(tmp_path, design):
     stale = stale_outputs(build)
     write_design(design, SPEC, design_path(build))
     assert main(["build", "--build", str(build), "--netlist-only"]) == 0
-    assert (build / "netlist" / "ota1.spice").read_text() != "stale\n"
-    assert not [path for path in stale[1:] if path.exists()]
+    netlists = [build / "netlist" / f"{cell}.spice" for cell in ("ota1", "boot1")]
+    assert all(path.read_text().startswith("* Anonymous") for path in netlists)
+    assert not [path for path in stale if path.exists() and path not in netlists]
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,298 @@
+# ---------------------------------------------------------------------------
+# test_booster.py  Tests of the boot1 booster check
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clamp_sizer.checks.booster import (
+    BENCH, CASES, CYCLES, LEVEL_CORNER, LEVEL_MIN, RAW, STRESS_MARGIN, BoosterError, Device, Levels,
+    Run, Stress, Waveforms, bench_devices, check_run, evaluate, judge, levels, main, phases, read_raw,
+    simulate, stresses, verdict, worst)
+from clamp_sizer.design import read_booster
+from clamp_sizer.mim import unit_capacitance
+from clamp_sizer.spice import limits_corners
+from clamp_sizer.switches import oxide_capacitance
+
+ROOT      = Path(__file__).resolve().parents[1]
+CASES_DIR = ROOT / "tests" / "cases"
+LIMITS    = ROOT / "signoff" / "integrator1.limits.toml"
+NETLIST   = ROOT / "build" / "netlist" / "boot1.spice"
+DESIGN    = ROOT / "build" / "design" / "integrator1.toml"
+EXTRA     = CASES_DIR / "boot1_extra_device.spice"
+EXTRACTED = CASES_DIR / "boot1_extracted_style.spice"
+
+CORNERS = limits_corners(LIMITS)
+VDD     = 1.8
+LIMIT   = STRESS_MARGIN * VDD
+
+
+# ---------------------------------------------------------------------------
+# Schematic runs
+# ---------------------------------------------------------------------------
+
+def built_netlist():
+    assert NETLIST.is_file(), f"{NETLIST} is missing, run make build first"
+    return NETLIST
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("booster_tt")
+    devices, waves = simulate(built_netlist(), CORNERS["tt"], "normal", folder)
+    return devices, waves, folder
+
+
+@pytest.fixture(scope="module")
+def ss_cold_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("booster_ss_cold")
+    devices, waves = simulate(built_netlist(), CORNERS[LEVEL_CORNER], "normal", folder)
+    return evaluate("schematic", "normal", CORNERS[LEVEL_CORNER], devices, waves)
+
+
+def test_level_at_ss_cold_clears_the_limit(ss_cold_run):
+    assert ss_cold_run.levels.least >= LEVEL_MIN
+    assert not any(reason.startswith("boosted") for reason in ss_cold_run.reasons)
+
+
+# The cascode mcas holds the boosted line on its drain against a bulk on vss.
+# On the rising clk edge bot floats, top rises above VDD and bot and pg fall
+# below vss before mtrk takes bot to track.
+@pytest.mark.xfail(strict=True, reason="listed miss: mcas drain to bulk reaches 2.45 V against 1.70 V at "
+                                       "ss_cold, and mpre, mpass, mpg and mnpg exceed 1.70 V on the clk edge")
+def test_schematic_passes_at_ss_cold(ss_cold_run):
+    assert ss_cold_run.passed, ss_cold_run.reasons
+
+
+# The line's load while boosted is the inverted channel of the switch and
+# of mtrk, both at track, and the channel of mpass under pg, which sits at
+# track as well. Overlaps and junctions, the other 1.6 fF that the level
+# implies at tt, are left out.
+def test_level_against_the_charge_share(tt_run):
+    _, waves, _ = tt_run
+    track, _ = CASES["normal"]
+    cb = unit_capacitance(read_booster(DESIGN).cap_side * 1e-6, "nom")
+    load = oxide_capacitance() * (0.84 * 0.35 * 3) * 1e-12
+    boost = VDD * cb / (cb + load)
+
+    measured = levels(waves, phases(waves, VDD))
+    assert track + measured.start == pytest.approx(track + boost, rel=0.05)
+    assert measured.start == pytest.approx(boost, rel=0.05)
+
+
+def test_every_device_of_the_netlist_is_judged(tt_run):
+    devices, _, _ = tt_run
+    names = [device.name for device in devices]
+    assert names == ["xdut.xmpre", "xdut.xmpass", "xdut.xmpg", "xdut.xmnpg", "xdut.xmtrk",
+                     "xdut.xmbot", "xdut.xmcas", "xdut.xmdis", "xdut.xcb", "xsw"]
+
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+def test_a_device_added_later_is_covered():
+    devices = bench_devices(EXTRA.read_text(), BENCH.read_text())
+    keeper = next(device for device in devices if device.name == "xdut.xmkeep")
+    assert keeper.nets == ("xdut.spare", "clkb", "vss", "vss")
+
+
+def test_extracted_form_skips_parasitics_and_keeps_the_mim():
+    devices = bench_devices(EXTRACTED.read_text(), BENCH.read_text())
+    assert [device.name for device in devices] == [f"xdut.x{index}" for index in range(9)] + ["xsw"]
+    assert devices[8].kind == "cap" and devices[8].nets == ("xdut.a_120_310#", "xdut.bot")
+    assert devices[4].nets == ("xdut.bot", "gate", "track", "vss")
+
+
+def test_ports_out_of_order_fail():
+    text = EXTRA.read_text().replace(".subckt boot1 clk clkb track gate vdd vss",
+                                     ".subckt boot1 clkb clk track gate vdd vss")
+    with pytest.raises(BoosterError, match="ports"):
+        bench_devices(text, BENCH.read_text())
+
+
+def test_netlist_without_ends_fails(tmp_path):
+    cut = tmp_path / "boot1.spice"
+    cut.write_text(EXTRA.read_text().replace(".ends", ""))
+    run = check_run("schematic", cut, CORNERS["tt"], "normal", tmp_path / "run")
+    assert not run.passed and "no .ends" in run.reasons[0]
+
+
+# ---------------------------------------------------------------------------
+# Synthetic waveforms
+# ---------------------------------------------------------------------------
+
+TIME = np.linspace(0.0, 1e-6, 101)
+
+
+def flat(value):
+    return np.full_like(TIME, value)
+
+
+def spike(base, peak, at=50):
+    values = flat(base)
+    values[at] = peak
+    return values
+
+
+def mos(name, drain, gate, source, body, kind="nmos"):
+    return Device(name, kind, f"sky130_fd_pr__{kind[0]}fet_01v8", (drain, gate, source, body))
+
+
+LEVEL = Levels(start=1.6, end=1.6, peak=1.6, first=1.6, least=1.6)
+
+
+@pytest.mark.parametrize("offset, passes", [(-1e-3, True), (+1e-3, False)])
+def test_device_just_inside_and_just_past_the_limit(offset, passes):
+    waves = Waveforms(TIME, {"v(a)": spike(0.0, LIMIT + offset), "v(b)": flat(0.0)})
+    found = stresses(waves, [mos("m1", "a", "b", "b", "b")])
+    assert found[0].volts == pytest.approx(LIMIT + offset)
+    assert (judge("tt", VDD, LEVEL, found) == []) is passes
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_device_in_both_orders(order):
+    waves = Waveforms(TIME, {"v(a)": spike(0.0, 1.70), "v(c)": spike(0.0, 1.95, at=70), "v(b)": flat(0.0)})
+    devices = [mos("low", "a", "b", "b", "b"), mos("high", "c", "b", "b", "b")]
+    chosen = worst(stresses(waves, [devices[index] for index in order]))
+    assert chosen.device == "high" and chosen.volts == pytest.approx(1.95)
+    assert chosen.time == pytest.approx(TIME[70])
+
+
+@pytest.mark.parametrize("drain, source, body, pair", [(1.9, 0.95, 0.95, "d-g"), (0.0, 1.0, -0.9, "s-b")])
+def test_worst_pin_pair_in_both_orders(drain, source, body, pair):
+    waves = Waveforms(TIME, {"v(d)": flat(drain), "v(g)": flat(0.0), "v(s)": flat(source),
+                             "v(b)": flat(body)})
+    found = stresses(waves, [mos("m1", "d", "g", "s", "b")])
+    assert found[0].pair == pair
+
+
+@pytest.mark.parametrize("corner, least, passes", [
+    (LEVEL_CORNER, LEVEL_MIN + 1e-3, True),
+    (LEVEL_CORNER, LEVEL_MIN - 1e-3, False),
+    ("tt",         LEVEL_MIN - 1e-3, True)])
+def test_level_just_past_the_limit(corner, least, passes):
+    level = Levels(start=1.5, end=least, peak=1.5, first=least, least=least)
+    assert (judge(corner, VDD, level, [Stress("m1", 1.0, "d-g", 0.0)]) == []) is passes
+
+
+# Clock, track and line of CYCLES phases, the line's VGS set per phase
+def boosted_waves(phase_levels, vdd=VDD, track=0.9):
+    time = np.linspace(0.0, 50e-9 + CYCLES * 500e-9, 20501)
+    clock, line = np.zeros_like(time), np.zeros_like(time)
+    for index, level in enumerate(phase_levels):
+        on = (time >= 50e-9 + index * 500e-9) & (time < 250e-9 + index * 500e-9)
+        clock[on] = vdd
+        line[on] = track + level
+    return Waveforms(time, {"v(clk)": clock, "v(gate)": line, "v(track)": np.full_like(time, track)})
+
+
+@pytest.mark.parametrize("phase_levels", [(1.45, 1.50, 1.50, 1.50), (1.50, 1.50, 1.50, 1.45)])
+def test_least_level_in_both_orders(phase_levels):
+    waves = boosted_waves(phase_levels)
+    found = levels(waves, phases(waves, VDD))
+    assert found.least == pytest.approx(1.45)
+    assert found.first == pytest.approx(phase_levels[0])
+    assert found.end == pytest.approx(phase_levels[-1])
+
+
+def test_missing_phase_fails():
+    waves = boosted_waves((1.5, 1.5, 1.5, 1.5))
+    waves.vectors["v(clk)"][waves.time > 1.5e-6] = 0.0
+    with pytest.raises(BoosterError, match="clk rose 3"):
+        phases(waves, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Gate to bulk of a conducting switch
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("threshold, passes", [(0.6, True), (1.7, False)])
+def test_gate_to_bulk_excepted_only_while_conducting(threshold, passes):
+    vector = "v(@m.xsw.msky130_fd_pr__nfet_01v8_lvt[vth])"
+    waves = Waveforms(TIME, {"v(gate)": spike(0.0, 2.5), "v(track)": flat(0.9), "v(held)": flat(0.9),
+                             "v(vss)": flat(0.0), vector: flat(threshold)})
+    switch = Device("xsw", "nmos", "sky130_fd_pr__nfet_01v8_lvt", ("track", "gate", "held", "vss"))
+    found = stresses(waves, [switch])
+    assert (judge("tt", VDD, LEVEL, found) == []) is passes
+
+
+def test_gate_to_bulk_counted_off_the_boosted_line():
+    waves = Waveforms(TIME, {"v(clk)": spike(0.0, 2.5), "v(x)": flat(0.9), "v(vss)": flat(0.0)})
+    found = stresses(waves, [mos("m1", "x", "clk", "x", "vss")])
+    assert found[0].pair == "g-b" and judge("tt", VDD, LEVEL, found) != []
+
+
+# ---------------------------------------------------------------------------
+# Missing or garbled output
+# ---------------------------------------------------------------------------
+
+def test_missing_raw_file_fails(tmp_path):
+    bench = tmp_path / "booster.sp"
+    bench.write_text(BENCH.read_text().replace(f"write {RAW}\n", ""))
+    run = check_run("schematic", built_netlist(), CORNERS["tt"], "normal", tmp_path / "run", bench)
+    assert not run.passed and "no raw file" in run.reasons[0]
+
+
+@pytest.mark.parametrize("keep", [0.5, "records"])
+def test_truncated_raw_file_fails(tt_run, tmp_path, keep):
+    _, waves, folder = tt_run
+    data = (folder / RAW).read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    record = (len(data) - start) // len(waves.time)
+    cut = start + record * (len(waves.time) // 2) if keep == "records" else int(len(data) * keep)
+    (tmp_path / RAW).write_bytes(data[:cut])
+    with pytest.raises(BoosterError):
+        read_raw(tmp_path / RAW, len(waves.time))
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    (tmp_path / RAW).write_text("Title: nokit\nthis is not a raw file\n")
+    with pytest.raises(BoosterError):
+        read_raw(tmp_path / RAW, 10)
+
+
+def test_missing_vector_fails(tt_run):
+    _, waves, _ = tt_run
+    devices = bench_devices(EXTRA.read_text(), BENCH.read_text())
+    with pytest.raises(BoosterError, match="xdut.spare"):
+        stresses(waves, devices)
+
+
+def test_not_a_number_fails():
+    values = flat(0.9)
+    values[10] = np.nan
+    with pytest.raises(BoosterError, match="not finite"):
+        Waveforms(TIME, {"v(gate)": values})
+
+
+def test_undecided_run_is_no_pass():
+    undecided = Run("schematic", "normal", "tt", VDD)
+    passed = Run("schematic", "normal", LEVEL_CORNER, 1.62, reasons=[])
+    assert not undecided.passed
+    assert verdict([passed]) == "booster: PASS"
+    assert verdict([passed, undecided]).startswith("booster: FAIL 1 of 2")
+    assert verdict([]).startswith("booster: FAIL")
+
+
+def test_runs_without_the_level_corner_fail():
+    passed = Run("schematic", "normal", "tt", VDD, reasons=[])
+    assert verdict([passed]).startswith(f"booster: FAIL no run at {LEVEL_CORNER}")
+
+
+def test_command_line_fails_without_netlist(tmp_path, capsys):
+    status = main([str(tmp_path / "boot1.spice"), "--corners", "tt", "--folder", str(tmp_path / "runs")])
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert status == 1 and lines[-1].startswith("booster: FAIL")
+    assert any("no netlist" in line for line in lines)
+
+
+def test_command_line_checks_the_extracted_netlist_as_well(tmp_path, capsys):
+    status = main([str(built_netlist()), "--extracted", str(EXTRACTED), "--corners", LEVEL_CORNER,
+                   "--folder", str(tmp_path), "--workers", "2"])
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert any(line.startswith(f"extracted {EXTRACTED}") for line in lines)
+    assert (tmp_path / "extracted" / "normal" / LEVEL_CORNER / RAW).is_file()
+    assert status == 1 and lines[-1].startswith("booster: FAIL 2 of 2 runs")
