@@ -105,7 +105,7 @@ The figures of the chosen switches in the sizing run are listed below. Ron is th
      - 1788
      - 201.97
 
-Each figure kind is compared once with a second simulation or a hand value. The pytest case test_ron_against_a_step_response compares the boosted switch's Ron at ss_hot at 0.9 V with the time constant of a 10 mV step through it into 20 pF, within 5 %. The case test_charge_sigma_against_monte_carlo holds σ against the charge difference of two switches over 30 fixed seeds of the tt_mm section, within a factor of 1.5 either way. A run of that case on 2026-12-20 gave 10.99 aC against the model's 12.31 aC for the minimum boosted switch, 21.48 aC against 20.56 aC for the boosted nfet_01v8, and 36.33 aC against 36.88 aC for the minimum transmission gate. The kit's threshold term of nfet_01v8 carries a geometry factor of 4.15 at 0.42/0.15, which the model reads from the device's delvto, and test_threshold_sigma_against_hand_values holds the model to the kit's numbers.
+Each figure kind is compared once with a second simulation or a hand value. The pytest case test_ron_against_a_step_response compares the boosted switch's Ron at ss_hot at 0.9 V with the time constant of a 10 mV step through it into 20 pF, within 5 %. The case test_charge_sigma_against_monte_carlo holds σ against the charge difference of two switches over 30 fixed seeds of the tt_mm section, within a factor of 1.5 either way. The case itself runs the chosen 0.84/0.35 switch. A probe of 2026-12-20 with the same two-switch deck and the same 30 seeds, run for three other kinds, gave 10.99 aC against the model's 12.31 aC for the minimum boosted switch, 21.48 aC against 20.56 aC for the boosted nfet_01v8, and 36.33 aC against 36.88 aC for the minimum transmission gate. The kit's threshold term of nfet_01v8 carries a geometry factor of 4.15 at 0.42/0.15, which the model reads from the device's delvto, and test_threshold_sigma_against_hand_values holds the model to the kit's numbers.
 
 The mean charge of the boosted switch is large because its gate falls by 1.8 V to 2.7 V through the overlap capacitance. It is equal on both sides and moves only the common mode, which the CMFB of integrator1 must absorb.
 

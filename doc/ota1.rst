@@ -190,7 +190,7 @@ The gain is predicted within 3.1 dB at every corner. The largest errors are at s
 
 The sizer bounds slewing at 16.7 ns at ss_cold and ss_hot, against the 20 ns slew share of the window, by counting the whole change of one output, half of the 0.3 V state and of the 112.5 mV step, as slewing at half the tail current.
 
-The noise budget takes the OTA's noise excess 1 + gm,source / gm,input from the sized OTA at each corner, 1.48 at tt in the sizing run. The pytest case test_noise_excess_against_the_bench holds it within 5 % of the same ratio from an operating point of the ota bench, which gave 1.470 on the ota1 of 17 tail units.
+The noise budget takes the OTA's noise excess 1 + gm,source / gm,input from the sized OTA at each corner, 1.48 at tt in the sizing run. The pytest case test_noise_excess_against_the_bench holds it within 5 % of the same ratio from an operating point of the ota bench, which gave 1.470 on the ota1 of 17 tail units in a pytest run of 2026-12-20.
 
 5. Planted fault
 ----------------
@@ -216,4 +216,4 @@ The sizer predicts 0.425 % settling error at ss_hot with half the tail current, 
 6. Run time
 -----------
 
-The whole `signoff run` of section 4, with ota1 and boot1, took about 3 minutes of wall time on this machine with 8 cores, most of it in the fault, whose build sizes the integrator again. An earlier run on the ota1 of 17 tail units measured one run of the ota bench on the extracted netlist at 0.91 to 1.05 s of CPU, so its 47 runs over the corners and the Monte Carlo need about 47 s of CPU.
+The `signoff run` of the `.ci/run` of 2026-12-20 at the commit that added boot1 took 83 s of wall time on this machine with 8 cores, of which the fault took 72 s, because its build sizes the integrator again. An earlier run on the ota1 of 17 tail units measured one run of the ota bench on the extracted netlist at 0.91 to 1.05 s of CPU, so its 47 runs over the corners and the Monte Carlo need about 47 s of CPU.

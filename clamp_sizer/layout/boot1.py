@@ -2,12 +2,11 @@
 # boot1.py  Magic layout generator of the boot1 bootstrap
 # ---------------------------------------------------------------------------
 
-from pathlib import Path
-
 from clamp_sizer.booster import CAPACITOR, PORTS
-from clamp_sizer.layout.magic import DONE_MARK, run_magic
+from clamp_sizer.layout import ota1
+from clamp_sizer.layout.magic import draw, port_lines, script_head, script_tail
 from clamp_sizer.layout.ota1 import (
-    DIFF_END, GATE_OFFSET, GENCELL, LENGTH_GRID, LI_PAST, MIN_FINGER, MIN_LENGTH, PAD_HALF,
+    DIFF_END, GATE_OFFSET, LENGTH_GRID, LI_PAST, MIN_FINGER, MIN_LENGTH, PAD_HALF,
     PAD_INSET, PITCH_EXTRA, POLY_PAD, STRIP_HALF, TAP, TAP_CONTACT, TAP_END, LayoutError, Rect,
     Transistor, finger_width, number, snap)
 from clamp_sizer.ota import NFET, PFET
@@ -77,40 +76,15 @@ def expect(condition, message):
 # Canvas
 # ---------------------------------------------------------------------------
 
-class Canvas:
-    def __init__(self):
-        self.shapes = []
-        self.pins = {}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        expect(layer in PAINT_ORDER, f"no paint order for layer {layer}")
-        rect = Rect.of(x0, y0, x1, y1)
-        self.shapes.append((layer, rect))
-        return rect
+# Contacts of three metal levels, each with its metal pads
+class Canvas(ota1.Canvas):
+    order = PAINT_ORDER
 
     def via(self, kind, cx, cy):
         size, pad, lower, upper = VIAS[kind]
         for layer in (lower, upper):
             self.rect(layer, cx - pad / 2, cy - pad / 2, cx + pad / 2, cy + pad / 2)
         return self.rect(kind, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-    def pin(self, net, layer, rect):
-        expect(net not in self.pins, f"two pins for {net}")
-        self.pins[net] = (layer, rect)
-
-    def bbox(self):
-        box = self.shapes[0][1]
-        for _, rect in self.shapes[1:]:
-            box = box.union(rect)
-        return box
-
-    def tcl(self, dx=0.0, dy=0.0):
-        lines = []
-        for layer in PAINT_ORDER:
-            for shape_layer, rect in self.shapes:
-                if shape_layer == layer:
-                    lines += [rect.tcl(dx, dy), f"paint {layer}"]
-        return lines
 
 
 # ---------------------------------------------------------------------------
@@ -498,82 +472,29 @@ class Boot1Layout:
     # -----------------------------------------------------------------------
 
     def tcl(self, gds_path):
-        rule = "# " + "-" * 75
         side = number(self.sizes.cap_side)
         extent = self.extent()
         dx, dy = -extent.x0, -extent.y0
         x, y = self.mim_origin()
-        lines = [
-            rule,
-            "# boot1.tcl  Magic script of the boot1 layout",
-            rule,
-            "",
-            "set boot1_cells {}",
-            "",
-            "# Generated sky130 device with its cell origin at x y",
-            "proc boot1_device {name gencell x y orient parameters} {",
-            "    set parameters [magic::gencell_defaults $gencell sky130 $parameters]",
-            "    set parameters [sky130::${gencell}_check $parameters]",
-            "    set cell [magic::gencell_makecell sky130::$gencell {*}$parameters]",
-            "    if {$cell ni $::boot1_cells} {lappend ::boot1_cells $cell}",
-            "    box values ${x}um ${y}um ${x}um ${y}um",
-            "    getcell $cell $orient child 0 0",
-            "    identify $name",
-            "    select cell $name",
-            "    if {[lindex [box size] 0] == 0} {error \"device $name came out empty\"}",
-            "    select clear",
-            "}",
-            "",
-            "if {[catch {",
-            "",
+        lines = script_head(TOP_CELL, "device") + [
             f"load {TOP_CELL}",
         ]
-        lines += [self._device_line(device, dx, dy) for device in self.devices]
+        lines += [ota1.device_line(TOP_CELL, f"x{device.name}", device, dx, dy) for device in self.devices]
         lines.append(f"boot1_device xcb {MIM} {number(x + dx)} {number(y + dy)} 0 {{w {side} l {side}}}")
         lines += self.canvas.tcl(dx, dy)
 
-        # Ports in schematic order
-        for index, port in enumerate(PORTS, start=1):
-            layer, rect = self.canvas.pins[port]
-            lines += [rect.tcl(dx, dy), f"label {port} c {layer}", f"port make {index}"]
-
-        lines += [
-            "",
-            f"foreach cell [concat $boot1_cells {TOP_CELL}] {{writeall force $cell}}",
-            f"gds write {gds_path}",
-            "",
-            "} error]} {",
-            '    puts stderr "boot1 layout failed: $error"',
-            "    exit 1",
-            "}",
-            f'puts "{DONE_MARK}"',
-            "quit -noprompt",
-        ]
+        lines += port_lines(PORTS, self.canvas.pins, dx, dy)
+        lines += script_tail(TOP_CELL, (TOP_CELL,), gds_path)
         return "\n".join(lines) + "\n"
-
-    def _device_line(self, device, dx, dy):
-        x, y = device.origin()
-        orient = "h" if device.flip else "0"
-        return (f"boot1_device x{device.name} {GENCELL[device.kind]} {number(x + dx)} {number(y + dy)} "
-                f"{orient} {{{device.parameters()}}}")
 
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 
+# Magic would load an earlier boot1 instead of drawing it anew. The generated
+# cells are named by a hash of their parameters, so those that ota1 shares in
+# this folder are rewritten with the same content.
 def build_layout(sizes, build_dir):
-    layout_dir = Path(build_dir) / "layout"
-    gds = Path(build_dir) / "gds" / f"{TOP_CELL}.gds"
-    layout_dir.mkdir(parents=True, exist_ok=True)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-
-    script = layout_dir / f"{TOP_CELL}.tcl"
-    script.write_text(Boot1Layout(sizes).tcl(f"../gds/{TOP_CELL}.gds"))
-
-    # Magic would load an earlier boot1 instead of drawing it anew. The
-    # generated cells are named by a hash of their parameters, so those that
-    # ota1 shares in this folder are rewritten with the same content.
-    (layout_dir / f"{TOP_CELL}.mag").unlink(missing_ok=True)
-    run_magic(script.name, layout_dir, [gds, layout_dir / f"{TOP_CELL}.mag"])
-    return gds
+    text = Boot1Layout(sizes).tcl(f"../gds/{TOP_CELL}.gds")
+    return draw(TOP_CELL, text, build_dir, [f"{TOP_CELL}.mag"], [f"{TOP_CELL}.mag"])

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from clamp_sizer.generators.ota1 import PORTS
-from clamp_sizer.layout.magic import DONE_MARK, run_magic
+from clamp_sizer.layout.magic import draw, port_lines, script_head, script_tail
 from clamp_sizer.ota import NFET, PFET
 
 TOP_CELL  = "ota1"
@@ -144,12 +144,14 @@ class Rect:
 
 
 class Canvas:
+    order = PAINT_ORDER
+
     def __init__(self):
         self.shapes = []
         self.pins = {}
 
     def rect(self, layer, x0, y0, x1, y1):
-        expect(layer in PAINT_ORDER, f"no paint order for layer {layer}")
+        expect(layer in self.order, f"no paint order for layer {layer}")
         rect = Rect.of(x0, y0, x1, y1)
         self.shapes.append((layer, rect))
         return rect
@@ -166,6 +168,7 @@ class Canvas:
         return self.via_box(cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2)
 
     def pin(self, net, layer, rect):
+        expect(net not in self.pins, f"two pins for {net}")
         self.pins[net] = (layer, rect)
 
     def bbox(self):
@@ -176,7 +179,7 @@ class Canvas:
 
     def tcl(self, dx=0.0, dy=0.0):
         lines = []
-        for layer in PAINT_ORDER:
+        for layer in self.order:
             for shape_layer, rect in self.shapes:
                 if shape_layer == layer:
                     lines += [rect.tcl(dx, dy), f"paint {layer}"]
@@ -751,31 +754,8 @@ class Ota1Layout:
         for device in self.top_devices:
             extent = extent.union(device.extent())
         dx, dy = -extent.x0, -extent.y0
-        rule = "# " + "-" * 75
 
-        lines = [
-            rule,
-            "# ota1.tcl  Magic script of the ota1 layout",
-            rule,
-            "",
-            "set ota1_cells {}",
-            "",
-            "# Generated sky130 MOSFET with its cell origin at x y",
-            "proc ota1_device {name gencell x y orient parameters} {",
-            "    set parameters [magic::gencell_defaults $gencell sky130 $parameters]",
-            "    set parameters [sky130::${gencell}_check $parameters]",
-            "    set cell [magic::gencell_makecell sky130::$gencell {*}$parameters]",
-            "    if {$cell ni $::ota1_cells} {lappend ::ota1_cells $cell}",
-            "    box values ${x}um ${y}um ${x}um ${y}um",
-            "    getcell $cell $orient child 0 0",
-            "    identify $name",
-            "    select cell $name",
-            "    if {[lindex [box size] 0] == 0} {error \"device $name came out empty\"}",
-            "    select clear",
-            "}",
-            "",
-            "if {[catch {",
-            "",
+        lines = script_head(TOP_CELL, "MOSFET") + [
             f"# {PAIR_CELL}",
             f"load {PAIR_CELL}",
         ]
@@ -793,30 +773,20 @@ class Ota1Layout:
         lines += [self._device_line(f"x{device.name}", device, dx, dy) for device in self.top_devices]
         lines += self.top.tcl(dx, dy)
 
-        # Ports in schematic order
-        for index, port in enumerate(PORTS, start=1):
-            layer, rect = self.top.pins[port]
-            lines += [rect.tcl(dx, dy), f"label {port} c {layer}", f"port make {index}"]
-
-        lines += [
-            "",
-            f"foreach cell [concat $ota1_cells {PAIR_CELL} {TOP_CELL}] {{writeall force $cell}}",
-            f"gds write {gds_path}",
-            "",
-            "} error]} {",
-            '    puts stderr "ota1 layout failed: $error"',
-            "    exit 1",
-            "}",
-            f'puts "{DONE_MARK}"',
-            "quit -noprompt",
-        ]
+        lines += port_lines(PORTS, self.top.pins, dx, dy)
+        lines += script_tail(TOP_CELL, (PAIR_CELL, TOP_CELL), gds_path)
         return "\n".join(lines) + "\n"
 
     def _device_line(self, name, device, dx, dy):
-        x, y = device.origin()
-        orient = "h" if device.flip else "0"
-        return (f"ota1_device {name} {GENCELL[device.kind]} {number(x + dx)} {number(y + dy)} "
-                f"{orient} {{{device.parameters()}}}")
+        return device_line(TOP_CELL, name, device, dx, dy)
+
+
+# A call of the script's device proc for one transistor
+def device_line(cell, name, device, dx, dy):
+    x, y = device.origin()
+    orient = "h" if device.flip else "0"
+    return (f"{cell}_device {name} {GENCELL[device.kind]} {number(x + dx)} {number(y + dy)} "
+            f"{orient} {{{device.parameters()}}}")
 
 
 # ---------------------------------------------------------------------------
@@ -824,17 +794,8 @@ class Ota1Layout:
 # ---------------------------------------------------------------------------
 
 def build_layout(sizes, build_dir):
-    layout_dir = Path(build_dir) / "layout"
-    gds = Path(build_dir) / "gds" / f"{TOP_CELL}.gds"
-    layout_dir.mkdir(parents=True, exist_ok=True)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-
-    script = layout_dir / f"{TOP_CELL}.tcl"
-    script.write_text(Ota1Layout(sizes).tcl(f"../gds/{TOP_CELL}.gds"))
+    text = Ota1Layout(sizes).tcl(f"../gds/{TOP_CELL}.gds")
 
     # Magic would load the cells of an earlier run instead of drawing them anew
-    for stale in layout_dir.glob("*.mag"):
-        stale.unlink()
-    run_magic(script.name, layout_dir,
-              [gds, layout_dir / f"{TOP_CELL}.mag", layout_dir / f"{PAIR_CELL}.mag"])
-    return gds
+    stale = [path.name for path in (Path(build_dir) / "layout").glob("*.mag")]
+    return draw(TOP_CELL, text, build_dir, stale, [f"{TOP_CELL}.mag", f"{PAIR_CELL}.mag"])
