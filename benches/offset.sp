@@ -100,7 +100,7 @@ Xnqn   farn  p1   vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35
 .csparam rk    = {rknown}
 
 * The residue moves the output by tens of uV a cycle, which the default
-* tolerance of 90 uV on a 0.9 V node would blur. At 1e-5 the residual of
+* tolerance of 0.9 mV on a 0.9 V node would blur. At 1e-5 the residual of
 * tt lies within 0.01 uV of a run at 1e-6.
 .option reltol=1e-5
 .control

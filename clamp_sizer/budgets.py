@@ -3,10 +3,12 @@
 # ---------------------------------------------------------------------------
 
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from scipy.constants import k as BOLTZMANN
+from scipy.stats import chi2
 
 from clamp_sizer.mim import CAP_CORNERS, corner_cap, unit_capacitances
 from clamp_sizer.ota import SizingError, limit_of
@@ -235,6 +237,77 @@ def noise_units(spec, corners, units, excess=None):
 
 
 # ---------------------------------------------------------------------------
+# Record length of the noise bench
+# ---------------------------------------------------------------------------
+#
+# The bench's variance of N per-cycle samples, with their mean removed, is
+# the true variance times chi2(N - 1) / (N - 1). The record is the
+# shortest for which a design at the predicted noise reads under the target
+# in every judged run of the noise rows but for FLIP_RISK, and the bound
+# that the estimate reaches there is the scatter's part of the budget. The
+# prediction already holds the scatter share, so the record is long
+# enough with that share to spare.
+
+FLIP_RISK     = 0.01
+FEWEST_CYCLES = 8
+MOST_CYCLES   = 5000
+NOISE_FIGURE  = "noise.vn_uv"
+
+
+@dataclass(frozen=True)
+class NoiseRecord:
+    cycles:  int
+    runs:    int      # judged runs of the noise rows
+    factor:  float    # power over the truth that the estimate stays under
+    bound:   float    # V rms, the predicted noise times sqrt(factor)
+
+
+def judged_runs(limits=LIMITS, figure=NOISE_FIGURE):
+    try:
+        with open(limits, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BudgetError(f"{limits} is not a readable limits file: {error}") from error
+    corners = limits_corners(limits)
+
+    runs = 0
+    for row in rows:
+        if row.get("figure") != figure or row.get("stretch", False):
+            continue
+        if "samples" in row:
+            samples = row["samples"]
+            if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
+                raise BudgetError(f"row {row.get('name')} has {samples!r} samples")
+            runs += samples
+        else:
+            runs += len(row.get("corners", corners))
+    if runs == 0:
+        raise BudgetError(f"{limits} judges no row on {figure}")
+    return runs
+
+
+def scatter_factor(cycles, runs, risk=FLIP_RISK):
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
+        raise BudgetError(f"a record of {cycles!r} cycles gives no variance")
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
+        raise BudgetError(f"{runs!r} judged runs")
+    if not 0 < finite("flip risk", risk) < 1:
+        raise BudgetError(f"the flip risk {risk!r} must lie between 0 and 1")
+    per_run = -math.expm1(math.log1p(-risk) / runs)
+    return float(chi2.isf(per_run, cycles - 1) / (cycles - 1))
+
+
+def record_cycles(predicted, target, runs, risk=FLIP_RISK):
+    predicted, target = positive("predicted noise", predicted), positive("noise target", target)
+    for cycles in range(FEWEST_CYCLES, MOST_CYCLES + 1):
+        factor = scatter_factor(cycles, runs, risk)
+        if predicted * math.sqrt(factor) <= target:
+            return NoiseRecord(cycles, runs, factor, predicted * math.sqrt(factor))
+    raise BudgetError(f"no record up to {MOST_CYCLES} cycles keeps {predicted * 1e6:.3f} uV "
+                      f"under {target * 1e6:.3f} uV in {runs} runs")
+
+
+# ---------------------------------------------------------------------------
 # Offset
 # ---------------------------------------------------------------------------
 #
@@ -333,6 +406,7 @@ class CsResult:
     offset:          OffsetFigures
     noise_margin:    float   # 1 - worst vn / target
     offset_margin:   float   # 1 - total offset / target
+    record:          NoiseRecord
 
 
 # charge_sigma is that of the difference of two critical switches at tt
@@ -368,4 +442,5 @@ def size_cs(spec, limits, charge_sigma, pair=INITIAL_PAIR, excess=None):
         noise_units=noise_count, offset_units=offset_count, set_by=set_by,
         noise=noise, worst_noise=worst, offset=offset,
         noise_margin=1.0 - worst.total / spec.noise.target,
-        offset_margin=1.0 - offset.total / spec.offset.target)
+        offset_margin=1.0 - offset.total / spec.offset.target,
+        record=record_cycles(worst.total, spec.noise.target, judged_runs(limits)))

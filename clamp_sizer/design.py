@@ -218,6 +218,12 @@ def design_text(design, spec_path):
         f"cmfb_units    = {cmfb_units(design.spec, cs.unit)}",
         f"unit_side_um  = {design.spec.capacitor.unit_side * 1e6:.3f}",
         "",
+        "[noise]",
+        f"cycles        = {cs.record.cycles}   # record of the noise bench",
+        f"judged_runs   = {cs.record.runs}",
+        f"scatter       = {cs.record.factor:.4f}   # power the estimate stays under, over the truth",
+        f"bound_uv      = {cs.record.bound * 1e6:.4f}",
+        "",
     ]
     for role, figures in (("critical", design.critical), ("input", design.input_gate), ("dac", design.dac_gate)):
         switch = figures.switch

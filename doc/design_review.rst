@@ -31,7 +31,7 @@ The serious findings of the first review are listed below.
      - Noise sized at nominal capacitance misses 8 µV at ff_hot with low MiM, and the OTA's sampled white noise does not fall with gm.
      - serious
      - Both noise terms carry the (1 + Cp/Cs)² noise gain at every corner with the kit's MiM corners, and Cs is solved for 8 µV less the 10 % margin and the fixed shares. The OTA's gm is set by settling alone. The noise need is 6 units, below the offset need of 9 units.
-     - pytest test_budgets for the kT/C term against 4kT/(OSR vn²) and for a case just past the limit; open: the noise bench and the noise and noise_mc rows
+     - pytest test_budgets for the kT/C term against 4kT/(OSR vn²) and for a case just past the limit; the items noise/schematic and noise_mc/schematic of `signoff run`, where the bench gives 4.33 µV at tt against the sizer's 4.61 µV (integrator datasheet, section 10.3)
    * - R3
      - The settling time constant was taken as 23.7 ns and gm/ID as 20 at 125 °C, which leaves 0.65 % error at ss_hot with high MiM.
      - serious
@@ -41,7 +41,7 @@ The serious findings of the first review are listed below.
      - The noise estimate scatters as √(2/N) over 47 judged runs, and the noise bench alone overruns the CI time.
      - serious
      - The record length is set from the noise margin, and each bench's cost is kept in a run-time table measured on the extracted netlist.
-     - the ota bench's cost in the ota1 datasheet, section 6; open: the noise bench and its record length
+     - the ota bench's cost in the ota1 datasheet, section 6; the record of 42 cycles that the sizer writes, with pytest test_noise_bench for the record against a hand value and for a record one cycle short; the run-time table of the integrator datasheet, section 11, on the schematic
    * - R5
      - Halving the input-pair W at fixed current changes gm/ID by about 1 dB and ro not at all, so a design with margin still meets 55 dB.
      - serious
@@ -101,7 +101,7 @@ The minor findings of the first review are listed below.
      - A static operating point in the φ2 configuration has no DC feedback, and a mismatch sample saturates the output.
      - minor
      - Operating points come from a settled transient or from loops closed with noiseless inductors and an ideal CMFB.
-     - open: the noise bench
+     - the noise bench, which reads each device's terminals late in p1 and p2 of a settled transient
    * - M7
      - The gm/ID table key misses files that the combined library reads.
      - minor
@@ -141,7 +141,7 @@ The findings of the probes made while planning, and the cases of the second revi
      - trnoise does not repeat under a fixed seed.
      - minor
      - The gated noise bench builds its sources with trrandom.
-     - open: the noise bench and the trnoise sizing test
+     - the noise bench; pytest test_noise, whose trnoise figure is in the integrator datasheet, section 10.1
    * - S1
      - The next stage's input switch opens on p2d onto the floating right plates of Cint and leaves its channel charge there as integrated error, about 160 µV at 3σ for a switch of ten minimum gate areas.
      - serious
@@ -161,7 +161,7 @@ The findings of the probes made while planning, and the cases of the second revi
      - White trrandom sources and a division by OSR leave out 1/f noise, so a flicker-heavy OTA prints the same vn_uv.
      - serious
      - The flicker density from .noise, shaped and folded by CDS, is added to vn_uv and tested on a flicker-dominated case.
-     - open: the noise bench and the noise row
+     - the noise bench, whose flicker part is 2.27 µV at tt; pytest test_noise_bench for the folding against a hand value and for a flicker density a hundred times higher
    * - S5
      - An output difference at 200 ns in percent of the step passes a model with half the gm and a model that settles at once.
      - serious
@@ -269,7 +269,7 @@ The findings below came from the integrator1 schematic, its settle and offset be
    * - B8
      - In the normal case the critical switches pass the limit on the rise of their phase at ss_cold. Their gate to bulk reaches 1.739 to 1.795 V as they begin to conduct, since their terminals sit near 0.9 V and their vth, with the body at vss, is near 0.8 V, so gate to bulk counts until the boosted gate already stands past 1.701 V. The per-side boosters also passed the limit at ss_hot, with the Cint switch's gate 1.704 V above its plate. With the shared boosters the worst figure at ss_hot is 1.681 V, and every other corner passes.
      - serious
-     - open: a lower vth at ss_cold, a body above vss for the critical switches, or a gate that waits for the channel. The design is not changed in this edition.
+     - open: a lower vth at ss_cold, a body above vss for the critical switches, or a gate that waits for the channel. A probe of 2026-12-20 in a copy of the project tied the four switches' body to vcm, as in a p-well over deep n-well, and the normal case then passed at every corner, with boot1's mnpg at 1.677 V setting the margin at ss_cold. The body junctions of the switches then conduct forward by up to 0.23 V in the normal case where an output swings below vcm, and by 0.58 to 0.89 V in overload, with 14.9 µA at tt, which no check of the project judges. offset_mc on the schematic went from 47.84 to 49.25 µV, and the overload case still failed at every corner. The switch sizing decks, the booster bench, the area model and three tests assume the body on vss and would change with it. The design is not changed in this edition.
      - pytest test_stress::test_normal_case_passes, a listed miss at ss_cold; `make stress`
    * - B9
      - offset_mc misses on the schematic with 367 µV at 3σ against 50 µV. A probe of 2026-12-20 over 8 fixed seeds at tt gave 155 µV σ with the four boot1 cells, 10 µV with ideal gate drives on the same switches and 7 µV with ideal switches. Ideal drives on the CDS switches alone left 59 µV, and on the Cint switches alone 70 µV. The turn-off of boot1 is slow and set by mlow and then mpre, so the mismatch of the two sides' boosters changes how each switch's channel charge splits. A 4 times wider mlow gave 88 µV and took mpre past its stress limit at ss_cold.
@@ -286,6 +286,21 @@ The findings below came from the integrator1 schematic, its settle and offset be
      - moderate
      - open: a settling model fitted to the settle bench would size a smaller OTA, against which the halved tail fails the row. The OTA is not made weaker to catch the fault.
      - the row integrator1:faults:halved_tail_current of the pending list
+   * - B12
+     - The OTA's flicker noise reaches the sampling rate. Its input-referred flicker density at tt is 2.6e-16 V²/Hz at 2 MHz against a white floor near 1.6e-16 V²/Hz, so the odd aliases of fs fold about as much flicker into the band through CDS as the white part brings. The noise bench gives 2.27 µV of flicker and 3.68 µV of white noise at tt, 28 % of the power in flicker, where the sizer sets aside a share of 5 %. Its white terms are 25 % high in power, so its total of 4.61 µV lies near the bench's 4.33 µV.
+     - moderate
+     - open: the noise rows are met with 4.21 µV at the worst corner and 5.02 µV over the Monte Carlo, so the OTA is not changed. The flicker share of the budget should come from .noise of the sized OTA, and a longer input pair would lower the corner.
+     - the items noise/schematic and noise_mc/schematic of `signoff run`; integrator datasheet, section 10.3
+   * - B13
+     - A trrandom source whose steps fall on a pulse edge stops ngspice 45 with a time step too small at the first clock edge, even when the source drives nothing.
+     - moderate
+     - fixed: the noise sources step 2 ns, a whole number of the clocks' 0.5 ns grid, with a delay of 0.25 ns, so that no step meets an edge.
+     - pytest test_noise_bench::test_source_steps_miss_the_clock_grid
+   * - B14
+     - The seven corner runs of the noise row take the seed 1 of `signoff`, so those with the same devices on draw one sequence of samples, and their figures scatter together. At tt the 42 cycles of seed 1 give a white part of 2.72 µV, where seeds 7 and 11 give 3.31 and 3.47 µV and the 40 samples of noise_mc 3.68 µV. The record keeps a design at the prediction from failing by the scatter, and does not keep a low reading from passing.
+     - moderate
+     - open: the corner figures are quoted beside the Monte Carlo's mean power in the integrator datasheet, section 10.3, and the row keeps its margin with it. A record long enough that a low reading cannot hide a miss would take the bench past the CI time.
+     - integrator datasheet, section 10.3
 
 6. Sign-off figures
 -------------------

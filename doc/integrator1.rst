@@ -382,10 +382,13 @@ The faults of the integrator are patches in tests/faults/ that `signoff run` app
 
 The tail fault survives. With half the tail current the OTA still settles within 0.001 % at 200 ns, fifty times inside the row, because the sizer's settling model is pessimistic and sized the OTA with that much room (design review, row B11). In the `.ci/run` of 2026-12-20 at the commit that set p1d and p2d 10 ns after p1 and p2, the OTA of 23 tail units caught it through the step check at ss_hot, where its settled step fell 4.9 % short. The OTA of the sizing run keeps its step within the check with half its tail. The fault stands on the pending list with both figures, and the OTA is not made weaker to catch it.
 
-10. Noise source sizing
------------------------
+10. Noise
+---------
 
-The noise bench is not built. Its transient sources are sized by clamp_sizer/noise.py from .noise at the operating point, and that sizing is held to .noise on three static cases by tests/test_noise.py. Each case runs .noise over 1 kHz to 100 GHz, sizes one gaussian source across each noisy device with a time step of a tenth of the fastest time constant, and compares the variance of 2000 output samples, 5 time constants apart, with .noise's white output noise. The tolerance is 3·√(2/2000), 9.5 % in power. The figures of the run `pytest -s tests/test_noise.py` of 2026-12-20 at tt are listed below.
+10.1 Source sizing
+~~~~~~~~~~~~~~~~~~
+
+The transient noise sources are sized from .noise at the operating point by clamp_sizer/noise.py, and that sizing is held to .noise on three static cases by tests/test_noise.py. Each case runs .noise over 1 kHz to 100 GHz, sizes one gaussian source across each noisy device with a time step of a tenth of the fastest time constant, and compares the variance of 2000 output samples, 5 time constants apart, with .noise's white output noise. The tolerance is 3·√(2/2000), 9.5 % in power. The figures of the run `pytest -s tests/test_noise.py` of 2026-12-20 at tt are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -416,10 +419,96 @@ The switch case gives 0.86 kT/C at tt rather than kT/C, so the kT/C term of the 
 
 The same sizing with trnoise in place of trrandom gave 1.8157e-9 V² on the switch case in the same run, 0.9459 of .noise. trnoise interpolates linearly between its samples, which takes about 4.5 % off the white variance behind a single pole at ten steps a time constant, and it does not repeat under a fixed seed, so other runs of the case gave 0.935 to 1.015. The gated runs use trrandom.
 
+10.2 Noise bench
+~~~~~~~~~~~~~~~~
+
+The noise rows are judged by clamp_sizer/noise_bench.py, a script bench that `signoff run` calls at each corner and Monte Carlo sample with the integrator1 netlist. It runs benches/noise.sp twice, with the clocks, next-stage load and CMFB start of the offset bench.
+
+The first run has no sources. It settles two cycles with no residue, reads every net of the integrator late in p1 and p2 of the second cycle, and measures the gain per cycle with one cycle of +100 mV and one of -100 mV. Each transistor of the integrator and its OTA is then set alone on DC sources at those voltages in a .noise run for each phase, and its drain current gives its Norton density at its outer terminals, the sum of its generators other than flicker. The boot1 cells carry no source, since they drive only the gates of the critical switches.
+
+Each device then carries a gaussian trrandom source of rms √(S / 2Δt) across its drain and source, scaled by 10, held for Δt = 2 ns. The source of a device on in both phases at densities within 10 % of each other is steady at the larger one. A switch, on in one phase only, carries its on-state source while its own gate stands past the midpoint of its two levels, so that the source stops when its channel opens. The boosted lines open the critical switches about 1 ns after their phase ends. A device whose density in a phase is below 1e-3 of the largest carries no source there, which leaves out the body network's noise of an off device, coupled through its junctions. The second run carries these sources with no residue for the record length of cycles after two cycles of warm-up.
+
+Each cycle after the warm-up gives one sample, the change of the differential voltage on Cint read in the gap after p2, when its switch is open. The samples are divided by the measured gain and by the source scale, and their variance, with the mean removed, is the input-referred white noise of one cycle. It is divided by tanh(x)/x with x = Δt / 2τ, for the critical switch's on-resistance at ss_cold on Cs, τ = 3.8 ns, which the held samples would otherwise take off, and by the oversampling ratio of 1000 for the band. The scale of 10 keeps the noise 20 dB above the solver's tolerance. A probe of 2026-12-20 at tt over 100 cycles with every source at 1e-30 A spread the steps on Cint by 44 pV, against 570 µV with the scaled sources.
+
+The OTA's flicker noise comes from a third .noise run, with the OTA alone in unity feedback, an ideal CMFB, its p1 operating point and Cs on each output. The sum of every device's flicker generator at its output is its input-referred flicker density within the loop's bandwidth. CDS takes the noise at the end of p1 from that at the end of p2, half a period later, through |H|² = 4 sin²(πfT/2), and the difference is sampled once a cycle. The flicker part is the direct term below 1 kHz plus 2·BW·S(k·fs)·|H(k·fs)|² for every alias k·fs within the sweep to 1 GHz, where the odd aliases carry the whole of it. vn_uv is the root of the sum of the two parts.
+
+The bench prints white_uv and flicker_uv beside vn_uv, and switch_ktc_uv, the kT/C of both phases on Cs that the sizer uses. It exits with an error, and the run fails, when the white part falls below half of switch_ktc_uv, which shows that the sources reached the circuit.
+
+10.3 Figures on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of the noise bench at each corner are listed below. They come from the `signoff sim signoff/integrator1.toml noise --schematic` of 2026-12-20 on the netlists of the sizing run, with the record of 42 cycles, and the same runs are those of `signoff run`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 16 18 20
+
+   * - corner
+     - vn_uv (µV)
+     - white_uv (µV)
+     - flicker_uv (µV)
+     - switch_ktc_uv (µV)
+     - sizer's total (µV)
+   * - tt
+     - 3.547
+     - 2.724
+     - 2.273
+     - 2.990
+     - 4.607
+   * - ss_cold
+     - 3.618
+     - 2.821
+     - 2.265
+     - 2.635
+     - 3.808
+   * - ss_hot
+     - 3.980
+     - 3.211
+     - 2.352
+     - 3.443
+     - 4.999
+   * - ff_cold
+     - 3.288
+     - 2.384
+     - 2.265
+     - 2.635
+     - 4.341
+   * - ff_hot
+     - 4.184
+     - 3.450
+     - 2.368
+     - 3.443
+     - 5.702
+   * - sf
+     - 4.212
+     - 3.558
+     - 2.255
+     - 2.990
+     - 4.606
+   * - fs
+     - 3.575
+     - 2.748
+     - 2.288
+     - 2.990
+     - 4.607
+
+The noise row is met at every corner, with 4.21 µV at sf as the largest figure against 8 µV. Over the 40 samples of noise_mc at tt the figure runs from 3.39 to 5.02 µV, with a mean of 4.31 µV and a σ of 0.39 µV, so that row is met with 5.02 µV. The σ of the white part over the samples is 0.46 µV on a mean of 3.66 µV, 25 % in power, against the √(2/41) = 22 % of a record of 42 cycles, so the spread is the estimate's own.
+
+The seven corners run with the seed 1 of `signoff`, so five of them draw the same sequence of samples, and their figures move together. ss_cold and sf give four CMFB gates no source, since those pMOS devices conduct at under 1e-3 of the largest density there, and the other draws then fall to other devices. At tt the 42 cycles of seed 1 give a white part of 2.72 µV, where seeds 7 and 11 gave 3.31 and 3.47 µV in probes of 2026-12-20, and the 40 samples of noise_mc together, 1680 cycles, give 3.68 µV. So the white parts of the corner rows read about a quarter low together, and the row keeps its margin with the 3.68 µV of the samples in their place.
+
+The sizer predicts 4.61 µV at tt, 4.12 µV of it white and a flicker share of 5 % of the power. The bench gives 4.33 µV over the 40 samples at tt, the root of their mean power, 3.68 µV of it white and 2.27 µV flicker. The sizer's white terms are 25 % high in power, and its flicker share is a fifth of the bench's 28 %, which the OTA's flicker corner near fs sets (design review, row B12). The two errors nearly cancel at tt.
+
+Probes of 2026-12-20 at tt over 300 cycles with seed 1 gave a white part of 3.61 µV with a source step of 2 ns and 3.45 µV with 1 ns, within the 8 % that 300 cycles scatter in power, so the step of 2 ns takes no more off than its held share.
+
+10.4 Record length
+~~~~~~~~~~~~~~~~~~
+
+The sizer sets the record length from its predicted noise and writes it to build/design/integrator1.toml under `[noise]`. The variance of N samples with their mean removed scatters as the truth times χ²(N−1)/(N−1). The record is the shortest for which a design at the prediction reads under 8 µV in every one of the 47 judged runs of the two noise rows, 7 corners and 40 samples, with a risk of 1 % over all of them. At the predicted 5.70 µV of ff_hot that is 42 cycles, where the estimate stays under 1.968 times the true power, a bound of 7.999 µV. The prediction already holds the 10 % scatter share of the budget, which stays as margin. The record guards against a row failing by the estimate's scatter alone. It does not guard against a figure that reads low by the same scatter, as the corner rows above do.
+
 11. Run time
 ------------
 
-The CPU time of one run of each integrator bench at tt on the schematic is listed below. Each was run once on 2026-12-20 with `ngspice -b` and `set num_threads=1`, on this machine of 8 cores, and its CPU time was read from the child process's resource usage.
+The CPU time of one run of each integrator bench at tt on the schematic is listed below. Each was run once on 2026-12-20 with `ngspice -b` and `set num_threads=1`, on this machine of 8 cores, and its CPU time was read from the child process's resource usage. The noise bench's figure is that of the whole script, its five ngspice runs and its own reading of them, timed with /usr/bin/time.
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +534,10 @@ The CPU time of one run of each integrator bench at tt on the schematic is liste
      - 45.4
      - 46.2
      - 7 in pytest, one at each corner
+   * - noise, record of 42 cycles
+     - 58.5
+     - 56.9
+     - 47 for the rows, 7 corners and 40 samples
 
 ngspice 45 runs the kit's devices on two threads unless num_threads is set, and OMP_NUM_THREADS does not reach it. Every deck that the project runs now sets one thread, in its .spiceinit or its control block. The settle bench took 14.8 s of CPU and 8.2 s of wall time on two threads, so the second thread saved wall time on an idle machine and no CPU time.
 

@@ -1,0 +1,565 @@
+# ---------------------------------------------------------------------------
+# noise_bench.py  Noise bench of integrator1, run by signoff
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.constants import k as BOLTZMANN
+
+from clamp_sizer.checks.booster import Device as KitDevice
+from clamp_sizer.checks.booster import Instance, element, instance_words, read_cell
+from clamp_sizer.integrator import BOOSTER_PORTS, OTA_PORTS, PORTS
+from clamp_sizer.noise import (FLICKER, NoiseError, check_log, device_vectors, read_raw, source_sigma,
+                               split_generators, swept_band, white_density)
+from clamp_sizer.spec import load_spec
+from clamp_sizer.spice import ONE_THREAD, SpiceError, raw_vectors, run_deck
+from clamp_sizer.zoom import zoom_quantities
+
+ROOT   = Path(__file__).resolve().parents[1]
+BENCH  = ROOT / "benches" / "noise.sp"
+DESIGN = Path("build/design/integrator1.toml")
+
+TOP, OTA, BOOSTER = "integrator1", "ota1", "boot1"
+CELLS  = {TOP: PORTS, OTA: OTA_PORTS, BOOSTER: BOOSTER_PORTS}
+DUT    = "xdut"
+PLATES = (("outp", f"{DUT}.cip"), ("outn", f"{DUT}.cin"))   # Cint of each side, right and left plate
+
+
+# ---------------------------------------------------------------------------
+# Timing and sources
+# ---------------------------------------------------------------------------
+
+HIGH   = 235e-9       # s, each phase, as in the settle and offset benches
+GAP    = 15e-9
+DELAY  = 10e-9        # p1d and p2d after p1 and p2
+EDGE   = 0.5e-9
+PERIOD = 2 * HIGH + 2 * GAP
+
+WARMUP = 2            # cycles before the gain cycles
+RGAIN  = 0.1          # V, differential residue of the two gain cycles
+
+# Operating points late in each phase, once it has settled
+PHASE_POINTS = {"p1": HIGH - 10e-9, "p2": 2 * HIGH + GAP - 10e-9}
+
+# Cint is read in the gap after p2, with its switch open
+SAMPLE_AT = 2 * HIGH + GAP + GAP / 2
+
+# Each source holds a sample for STEP. Its breakpoints sit SKEW off the
+# clocks' 0.5 ns grid, since a trrandom breakpoint that falls on a pulse
+# edge stops ngspice 45 with a time step too small.
+STEP   = 2e-9
+SKEW   = 0.25e-9
+
+# Held samples through a pole of tau keep tanh(x)/x of the white variance,
+# x = STEP / (2 tau). The critical switch on Cs is the fastest pole that
+# shapes the sampled noise, so the variance is divided by the factor of
+# its time constant, which overstates the slower paths a little.
+#
+# The sources stand SCALE times above the devices' noise, 20 dB clear of
+# the simulator's tolerance and still small signals, and the variance is
+# divided by SCALE squared.
+SCALE  = 10.0
+
+# The white part must reach at least this share of the switches' kT/C on
+# Cs, or the sources did not reach the circuit
+FLOOR_SHARE = 0.5
+
+# A device whose densities in the two phases lie within this ratio carries
+# one ungated source at the larger
+GATE_RATIO = 1.1
+
+# A switch's source turns on over GATE_RAMP of its gate around the midpoint
+# of its levels, which must lie GATE_SWING or more apart
+GATE_RAMP  = 0.1      # V
+GATE_SWING = 0.5      # V
+
+# A device whose density stays below this share of the largest in a phase
+# carries no source in it. An off device's density is the
+# body network's noise coupled through its junctions, which rises as f^2
+# and stays under 1e-3 of an on device's up to 1 GHz.
+OFF_SHARE = 1e-3
+
+# .noise sweeps of the densities and of the OTA's flicker noise
+DENSITY_BAND = (1e3, 1e9)
+FLICKER_BAND = (1.0, 1e9)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class NoisyDevice:
+    path:     str      # instance path in the bench, e.g. xdut.xota.xmin_p
+    model:    str
+    nets:     tuple    # bench nets of d, g, s and b
+    params:   str      # the instance's parameters as written
+
+    @property
+    def label(self):
+        return self.path.replace(".", "_")
+
+
+def net_of(node, scope, outside):
+    if node in ("0", "gnd"):
+        return "0"
+    return outside.get(node, f"{scope}.{node}")
+
+
+# Kit transistors of integrator1 and its OTA. boot1 drives only the
+# critical switches' gates, so its devices carry no source.
+def noisy_devices(text):
+    try:
+        bodies = {cell: read_cell(text, cell, ports) for cell, ports in CELLS.items()}
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
+
+    devices = []
+
+    def walk(cell, scope, outside):
+        for statement in bodies[cell]:
+            if statement[0] == "r":
+                raise BenchError(f"{scope}.{statement.split()[0]} is a resistor, which the bench gives no source")
+            try:
+                found = element(statement, scope, lambda node: net_of(node, scope, outside))
+            except RuntimeError as error:
+                raise BenchError(str(error)) from None
+            if found is None:
+                continue
+            if isinstance(found, KitDevice):
+                if found.kind != "cap":
+                    words = statement.split()
+                    params = " ".join(words[len(instance_words(statement)):])
+                    devices.append(NoisyDevice(found.name, found.model, found.nets, params))
+                continue
+            if not isinstance(found, Instance) or found.model not in (OTA, BOOSTER):
+                raise BenchError(f"{scope}.{found.name} is an instance of {found.model}, which the bench does not know")
+            if found.model == OTA:
+                inner = {port: net_of(node, scope, outside) for port, node in zip(OTA_PORTS, found.nodes)}
+                walk(OTA, f"{scope}.{found.name}", inner)
+
+    walk(TOP, DUT, {port: port for port in PORTS})
+    if not devices:
+        raise BenchError(f"{TOP} holds no transistor")
+    return tuple(devices)
+
+
+# ---------------------------------------------------------------------------
+# Operating points
+# ---------------------------------------------------------------------------
+
+def deck_text(header, cells, parameters, extra=()):
+    lines = [header.rstrip(), cells.rstrip()]
+    lines += [f".param {name} = {value!r}" for name, value in parameters.items()]
+    lines += list(extra)
+    return "\n".join(lines) + "\n" + BENCH.read_text()
+
+
+def timing(cycles, tstart):
+    return {"high": HIGH, "gap": GAP, "delay": DELAY, "edge": EDGE,
+            "rgain": RGAIN, "tstart": tstart, "cycles": cycles}
+
+
+def wave_at(time, wave, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise BenchError(f"the run ends before {instant * 1e9:.1f} ns")
+    return float(np.interp(instant, time, wave))
+
+
+def node_wave(waves, net):
+    for name in (f"v({net})", net):
+        if name in waves:
+            return np.real(np.asarray(waves[name], float))
+    raise BenchError(f"the run wrote no voltage of {net}")
+
+
+# Terminal voltages of every device late in p1 and p2 of the last warm-up cycle
+def operating_points(devices, waves, time):
+    points = {}
+    start = (WARMUP - 1) * PERIOD
+    for phase, offset in PHASE_POINTS.items():
+        voltages = {}
+        for device in devices:
+            for net in device.nets:
+                if net not in voltages:
+                    voltages[net] = 0.0 if net == "0" else wave_at(time, node_wave(waves, net), start + offset)
+        points[phase] = voltages
+    return points
+
+
+# ---------------------------------------------------------------------------
+# Densities
+# ---------------------------------------------------------------------------
+#
+# Each device stands alone with its terminals on sources at the phase's
+# operating point, and the output sums the drain currents, so .noise gives
+# each device's Norton current density at its outer terminals. The devices
+# of this deck draw their own mismatch, while the voltages are those of the
+# run's sample.
+
+def density_deck(header, cells, devices, voltages):
+    lines = [header.rstrip(), cells.rstrip()]
+    sums = []
+    for index, device in enumerate(devices, 1):
+        d, g, s, b = (f"n{index}{pin}" for pin in "dgsb")
+        for pin, node, net in zip("dgsb", (d, g, s, b), device.nets):
+            lines.append(f"V{pin}{index} {node} 0 dc {voltages[net]!r}")
+        lines.append(f"Xd{index} {d} {g} {s} {b} {device.model} {device.params}")
+        sums.append(f"i(vd{index})")
+    lines += ["Bsum sum 0 v = " + " + ".join(sums), "Vreference reference 0 dc 0 ac 1"]
+    low, high = swept_band(DENSITY_BAND)
+    lines += [".control", ONE_THREAD, "set sqrnoise", f"noise v(sum) vreference dec 20 {low!r} {high!r} 1",
+              "setplot noise1", "write density.raw", "echo density = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def phase_densities(header, cells, devices, voltages, folder, name):
+    folder = Path(folder)
+    (folder / "density.raw").unlink(missing_ok=True)
+    try:
+        run_deck(density_deck(header, cells, devices, voltages), folder, name, expect=("density",))
+        check_log((folder / f"{name}.out").read_text())
+        frequency, spectra = read_raw(folder / "density.raw")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    return device_densities(frequency, spectra, devices)
+
+
+# One density for each device, in the order of the density deck
+def device_densities(frequency, spectra, devices):
+    whites = []
+    for index, device in enumerate(devices, 1):
+        white, _ = split_generators(spectra, device_vectors(spectra, "onoise", f"xd{index}"))
+        white = np.asarray(white, float)
+        if white.shape != np.shape(frequency) or not np.all(np.isfinite(white)) or white.min() <= 0:
+            raise BenchError(f"the white density of {device.path} is zero, negative or not finite")
+        whites.append(white)
+
+    # off devices, whose noise is the body network's through their junctions
+    largest = max(float(np.max(white)) for white in whites)
+    densities = []
+    for white in whites:
+        if np.max(white) < OFF_SHARE * largest:
+            densities.append(0.0)
+        else:
+            densities.append(white_density(white, np.ones_like(white)))
+    return densities
+
+
+# ---------------------------------------------------------------------------
+# Sources
+# ---------------------------------------------------------------------------
+
+#
+# A device on in both phases at about the same density carries one steady
+# source. A switch, on in one phase only, carries its on-state source
+# while its own gate stands past the midpoint of its two levels, so the
+# source stops as the channel opens rather than with the clock; the
+# boosted lines open the critical switches about 1 ns after their phase
+# ends. Any other device follows the phase windows, with the lesser of its
+# two sources in the gaps.
+
+@dataclass(frozen=True)
+class Source:
+    device:   NoisyDevice
+    sigmas:   dict     # A rms in p1, p2 and the gaps, before SCALE
+    gates:    dict     # V, the gate's level in p1 and p2
+
+    @property
+    def kind(self):
+        p1, p2 = self.sigmas["p1"], self.sigmas["p2"]
+        if min(p1, p2) > 0 and max(p1, p2) <= GATE_RATIO * min(p1, p2):
+            return "steady"
+        if min(p1, p2) == 0:
+            return "switch"
+        return "phases"
+
+    def lines(self):
+        label, (d, g, s, _) = self.device.label, self.device.nets
+        unit = f"Vnoise_{label} noise_{label} 0 dc 0 trrandom(2 {STEP!r} {SKEW!r} 1 0)"
+        p1, p2, gaps = (SCALE * self.sigmas[name] for name in ("p1", "p2", "gaps"))
+        if self.kind == "steady":
+            return [unit, f"Gnoise_{label} {d} {s} noise_{label} 0 {max(p1, p2)!r}"]
+
+        if self.kind == "switch":
+            on, off = ("p1", "p2") if p1 > 0 else ("p2", "p1")
+            middle = (self.gates[on] + self.gates[off]) / 2
+            slope = math.copysign(1 / GATE_RAMP, self.gates[on] - self.gates[off])
+            window = f"max(0, min(1, 0.5 + {slope!r}*(v({g}) - {middle!r})))"
+            return [unit, f"Bnoise_{label} {d} {s} i = v(noise_{label})*{max(p1, p2)!r}*{window}"]
+
+        return [unit, f"Bnoise_{label} {d} {s} i = v(noise_{label})*({p1!r}*v(win1) + {p2!r}*v(win2) "
+                      f"+ {gaps!r}*v(wing))"]
+
+
+def sources(devices, densities, points):
+    found = []
+    for index, device in enumerate(devices):
+        sigmas = {phase: source_sigma(densities[phase][index], STEP) if densities[phase][index] else 0.0
+                  for phase in ("p1", "p2")}
+        if max(sigmas.values()) == 0:
+            continue
+        sigmas["gaps"] = min(sigmas.values())
+        gates = {phase: points[phase][device.nets[1]] for phase in ("p1", "p2")}
+        source = Source(device, sigmas, gates)
+        if source.kind == "switch" and abs(gates["p1"] - gates["p2"]) < GATE_SWING:
+            raise BenchError(f"{device.path} is off in one phase, but its gate moves only "
+                             f"{abs(gates['p1'] - gates['p2']):.3f} V between them")
+        found.append(source)
+    if not found:
+        raise BenchError("no device is on in either phase")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# White part
+# ---------------------------------------------------------------------------
+
+def held_share(step, tau):
+    if not (math.isfinite(tau) and tau > 0):
+        raise BenchError(f"the switch time constant {tau!r} s cannot be used")
+    x = step / (2 * tau)
+    return math.tanh(x) / x
+
+
+@dataclass(frozen=True)
+class WhitePart:
+    gain:      float     # Cint voltage a volt of residue, per cycle
+    samples:   tuple     # V, input-referred transferred charge of each cycle, unscaled
+    variance:  float     # V^2, after SCALE and the held share
+    drift:     float     # V, mean of the samples
+
+
+def cint_voltages(waves, time, cycles):
+    plates = [node_wave(waves, right) - node_wave(waves, left) for right, left in PLATES]
+    differential = plates[0] - plates[1]
+    return np.array([wave_at(time, differential, cycle * PERIOD + SAMPLE_AT) for cycle in range(cycles)])
+
+
+# The run without sources carries +RGAIN and -RGAIN in the two cycles after
+# its warm-up
+def gain_of(voltages):
+    voltages = np.asarray(voltages, float)
+    if voltages.size != WARMUP + 2 or not np.all(np.isfinite(voltages)):
+        raise BenchError(f"{voltages.size} Cint readings of the gain cycles, expected {WARMUP + 2}, "
+                         f"or not finite")
+    up, down = voltages[WARMUP] - voltages[WARMUP - 1], voltages[WARMUP + 1] - voltages[WARMUP]
+    gain = (up - down) / (2 * RGAIN)
+    if not gain > 0:
+        raise BenchError(f"the integrator's gain a cycle is {gain:g}; it does not integrate")
+    return float(gain)
+
+
+# Every cycle after the warm-up of the run with sources gives one sample
+def white_part(voltages, gain, share):
+    voltages = np.asarray(voltages, float)
+    if voltages.size < WARMUP + 3 or not np.all(np.isfinite(voltages)):
+        raise BenchError(f"{voltages.size} Cint readings are too few or not finite")
+    samples = np.diff(voltages)[WARMUP - 1:] / gain / SCALE
+    variance = float(np.var(samples, ddof=1)) / share
+    return WhitePart(gain, tuple(samples), variance, float(np.mean(samples)))
+
+
+# Switch kT/C on Cs in both phases, differential and in band, as the sizer
+# writes it
+def switch_ktc(kelvin, cs, osr):
+    return 2 * (2 * BOLTZMANN * kelvin / cs) / osr
+
+
+def check_floor(white_power, ktc):
+    if math.isfinite(white_power) and white_power >= FLOOR_SHARE * ktc:
+        return
+    raise BenchError(f"the white part, {math.sqrt(max(white_power, 0)) * 1e6:.3f} uV, is below "
+                     f"{FLOOR_SHARE:g} of the switches' kT/C on Cs, {math.sqrt(ktc) * 1e6:.3f} uV, "
+                     f"or not finite; the sources did not reach the circuit")
+
+
+# ---------------------------------------------------------------------------
+# Flicker part
+# ---------------------------------------------------------------------------
+#
+# The OTA alone in unity feedback, with an ideal CMFB and its p1 operating
+# point, and with Cs on each input as in p1, gives the flicker density at
+# its output, which is its input noise within the loop's bandwidth. The
+# OTA's flicker corner lies near fs, so the aliases carry most of it.
+#
+# CDS subtracts the noise at the end of p1 from that at the end of p2,
+# DELTA later, through |H|^2 = 4 sin^2(pi f DELTA), and the difference is
+# sampled once a cycle. The band keeps the direct part below BW and
+# 2 BW S(k fs) |H(k fs)|^2 from each alias within the sweep.
+
+def ota_deck(header, cells, voltages, vdd, cs):
+    cmfb = voltages[f"{DUT}.cmfb"]
+    lines = [header.rstrip(), cells.rstrip(),
+             f"Vdd vdd 0 {vdd!r}", "Vss vss 0 0", "Ibias vdd ibias 2u",
+             f"Csp outp 0 {cs!r}", f"Csn outn 0 {cs!r}",
+             f"Bcm cmfb 0 v = {cmfb!r} + 20*((v(outp) + v(outn))/2 - 0.9)",
+             f"X{OTA} outn outp outp outn cmfb ibias vdd vss {OTA}",
+             "Vreference reference 0 dc 0 ac 1",
+             ".control", ONE_THREAD, "set sqrnoise",
+             f"noise v(outp,outn) vreference dec 20 {FLICKER_BAND[0]!r} {FLICKER_BAND[1]!r} 1",
+             "setplot noise1", "write flicker.raw", "echo flicker = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flicker_density(frequency, spectra):
+    flicker = np.zeros_like(frequency)
+    found = 0
+    for name, spectrum in spectra.items():
+        if name.startswith("onoise") and re.search(rf"[._]{FLICKER}$", name) and not name.startswith("onoise_total"):
+            flicker = flicker + np.asarray(spectrum, float)
+            found += 1
+    if found == 0:
+        raise BenchError(".noise wrote no flicker generator of the OTA")
+    if not np.all(np.isfinite(flicker)) or flicker.min() < 0:
+        raise BenchError("the OTA's flicker density is negative or not finite")
+    return flicker
+
+
+def flicker_power(frequency, density, sample_rate, bandwidth, delay):
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise BenchError("a flicker spectrum needs two or more rising frequencies with a density each")
+    if not np.all(np.isfinite(density)) or density.min() < 0:
+        raise BenchError("the flicker density is negative or not finite")
+    if not frequency[0] < bandwidth < sample_rate <= frequency[-1]:
+        raise BenchError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the band and fs")
+
+    def shaped(f):
+        return 4 * np.sin(np.pi * f * delay) ** 2
+
+    # direct, in log steps to the band's edge
+    grid = np.geomspace(frequency[0], bandwidth, 400)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    direct = float(np.trapezoid(values * shaped(grid), grid))
+
+    # aliases of fs within the sweep
+    aliases = np.arange(1, int(frequency[-1] // sample_rate) + 1) * sample_rate
+    at = np.exp(np.interp(np.log(aliases), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    folded = float(np.sum(2 * bandwidth * at * shaped(aliases)))
+    return direct + folded
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def read_design(path=DESIGN):
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+        record = data["noise"]["cycles"]
+        capacitors, critical = data["capacitors"], data["switches"]["critical"]
+        cs = capacitors["cs_units"] * capacitors["unit_ff"] * 1e-15
+        ron = min(value for name, value in critical.items() if name.startswith("ron_")) * 1e3
+        spec = data["specification"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path} lacks or garbles {error}") from None
+    if isinstance(record, bool) or not isinstance(record, int) or record < 4:
+        raise BenchError(f"{path} asks for a record of {record!r} cycles")
+    return {"cycles": record, "cs": cs, "ron": ron, "spec": spec}
+
+
+def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("signoff set no " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def measure(header, cells, folder, vdd, kelvin, design, spec):
+    folder = Path(folder)
+    devices = noisy_devices(cells)
+    sample_rate, bandwidth = spec.converter.sample_rate, spec.converter.bandwidth
+    osr = zoom_quantities(spec).oversampling_ratio
+    if abs(PERIOD * sample_rate - 1) > 1e-9:
+        raise BenchError(f"the bench's period of {PERIOD * 1e9:g} ns is not 1 / {sample_rate:g} Hz")
+
+    # settled cycle and gain without sources
+    cycles = WARMUP + 2
+    try:
+        run_deck(deck_text(header, cells, timing(cycles, WARMUP * PERIOD)), folder, "settle", expect=("vbref",))
+        time, waves = raw_vectors(folder / "noise.raw")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    time = np.real(np.asarray(time, float))
+    points = operating_points(devices, waves, time)
+    gain = gain_of(cint_voltages(waves, time, cycles))
+
+    # densities in each phase
+    densities = {phase: phase_densities(header, cells, devices, points[phase], folder, f"density_{phase}")
+                 for phase in PHASE_POINTS}
+    found = sources(devices, densities, points)
+
+    # transient with sources and no residue
+    cycles = WARMUP + design["cycles"]
+    lines = [line for source in found for line in source.lines()]
+    lines += [".save " + " ".join(f"v({net})" for pair in PLATES for net in pair) + f" v({DUT}.vbref)"]
+    try:
+        (folder / "noise.raw").unlink(missing_ok=True)
+        run_deck(deck_text(header, cells, timing(cycles, (cycles + 1) * PERIOD), lines), folder, "noise",
+                 expect=("vbref",))
+        time, waves = raw_vectors(folder / "noise.raw")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    time = np.real(np.asarray(time, float))
+    share = held_share(STEP, design["ron"] * design["cs"])
+    white = white_part(cint_voltages(waves, time, cycles), gain, share)
+    white_power = white.variance / osr
+
+    ktc = switch_ktc(kelvin, design["cs"], osr)
+    check_floor(white_power, ktc)
+
+    # flicker of the OTA
+    try:
+        (folder / "flicker.raw").unlink(missing_ok=True)
+        run_deck(ota_deck(header, cells, points["p1"], vdd, design["cs"]), folder, "flicker", expect=("flicker",))
+        check_log((folder / "flicker.out").read_text())
+        frequency, spectra = read_raw(folder / "flicker.raw")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    flicker = flicker_power(frequency, flicker_density(frequency, spectra), sample_rate, bandwidth, PERIOD / 2)
+
+    return {
+        "vn_uv":          math.sqrt(white_power + flicker) * 1e6,
+        "white_uv":       math.sqrt(white_power) * 1e6,
+        "flicker_uv":     math.sqrt(flicker) * 1e6,
+        "switch_ktc_uv":  math.sqrt(ktc) * 1e6,
+        "gain":           white.gain,
+        "drift_uv":       white.drift * 1e6,
+        "cycles":         len(white.samples),
+        "sources":        len(found),
+        "held_share":     share,
+    }
+
+
+def main():
+    try:
+        env = environment()
+        design = read_design()
+        spec = load_spec(design["spec"])
+        header = Path(env["SIGNOFF_HEADER"]).read_text()
+        cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+        kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+        figures = measure(header, cells, env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"]), kelvin, design, spec)
+    except (BenchError, NoiseError, OSError, ValueError) as error:
+        print(f"noise bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name:<14} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,399 @@
+# ---------------------------------------------------------------------------
+# test_noise_bench.py  Record length and figures of the noise bench
+# ---------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import chi2
+
+from clamp_sizer import noise_bench
+from clamp_sizer.budgets import BudgetError, judged_runs, record_cycles, scatter_factor
+from clamp_sizer.noise import NoiseError
+from clamp_sizer.noise_bench import (BenchError, NoisyDevice, Source, check_floor, device_densities,
+                                     flicker_density, flicker_power, gain_of, held_share, noisy_devices,
+                                     read_design, sources, white_part)
+
+ROOT   = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "integrator1.limits.toml"
+NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("ota1", "boot1", "integrator1")]
+
+FS, BW, DELTA = 2e6, 1e3, 250e-9
+
+
+def netlist_text():
+    return "\n".join(path.read_text() for path in NETLISTS)
+
+
+# ---------------------------------------------------------------------------
+# Record length
+# ---------------------------------------------------------------------------
+
+# With 2 degrees of freedom chi2 has the tail exp(-x/2), so a record of 3
+# cycles judged once stays under -ln(risk) times the truth
+def test_scatter_factor_against_hand_value():
+    assert scatter_factor(3, 1, 0.01) == pytest.approx(math.log(100), rel=1e-9)
+
+
+def test_scatter_factor_spreads_the_risk_over_the_runs():
+    per_run = 1 - 0.99 ** (1 / 47)
+    assert scatter_factor(42, 47) == pytest.approx(chi2.isf(per_run, 41) / 41, rel=1e-12)
+
+
+def test_locked_limits_judge_47_runs():
+    assert judged_runs(LIMITS) == 47
+
+
+def test_record_just_long_enough():
+    record = record_cycles(5.7e-6, 8e-6, 47)
+    assert record.bound <= 8e-6
+    assert 5.7e-6 * math.sqrt(scatter_factor(record.cycles - 1, 47)) > 8e-6
+
+
+def test_record_grows_as_the_margin_shrinks():
+    assert record_cycles(6.5e-6, 8e-6, 47).cycles > record_cycles(5.7e-6, 8e-6, 47).cycles
+
+
+def test_record_grows_with_the_runs():
+    assert record_cycles(5.7e-6, 8e-6, 470).cycles > record_cycles(5.7e-6, 8e-6, 47).cycles
+
+
+def test_prediction_over_the_target_has_no_record():
+    with pytest.raises(BudgetError, match="no record"):
+        record_cycles(8.1e-6, 8e-6, 47)
+
+
+@pytest.mark.parametrize("cycles, runs", [(1, 47), (42, 0), (True, 47), (42, 2.5)])
+def test_unusable_record_fails(cycles, runs):
+    with pytest.raises(BudgetError):
+        scatter_factor(cycles, runs)
+
+
+def test_limits_without_noise_row_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(BudgetError, match="judges no row"):
+        judged_runs(limits)
+
+
+def test_garbled_samples_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                      '[[spec]]\nname = "noise_mc"\nfigure = "noise.vn_uv"\nmax = 8\nsamples = "forty"\n')
+    with pytest.raises(BudgetError, match="samples"):
+        judged_runs(limits)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(BudgetError, match="not a readable limits file"):
+        judged_runs(tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------------------
+# White part
+# ---------------------------------------------------------------------------
+
+def gain_readings(gain, state=0.01):
+    rgain = noise_bench.RGAIN
+    warmup = [state] * noise_bench.WARMUP
+    return warmup + [state + gain * rgain, state]
+
+
+def test_gain_against_hand_value():
+    assert gain_of(gain_readings(0.4996)) == pytest.approx(0.4996, rel=1e-9)
+
+
+def test_inverted_integrator_fails():
+    with pytest.raises(BenchError, match="does not integrate"):
+        gain_of(gain_readings(-0.5))
+
+
+@pytest.mark.parametrize("readings", [[0.0, 0.1, 0.0], [0.0, float("nan"), 0.05, 0.0]])
+def test_garbled_gain_readings_fail(readings):
+    with pytest.raises(BenchError, match="readings"):
+        gain_of(readings)
+
+
+# Steps of known spread on Cint come back divided by the gain and SCALE
+def test_white_variance_against_hand_value():
+    generator = np.random.default_rng(3)
+    steps = generator.normal(0.0, 1e-3, 400)
+    readings = np.concatenate([[0.0] * noise_bench.WARMUP, np.cumsum(steps)])
+    white = white_part(readings, 0.5, 0.98)
+    expected = np.var(steps, ddof=1) / (0.5 * noise_bench.SCALE) ** 2 / 0.98
+    assert white.variance == pytest.approx(expected, rel=1e-9, abs=0)
+    assert len(white.samples) == 400
+
+
+def test_drift_does_not_count_as_noise():
+    readings = [0.0] * noise_bench.WARMUP + list(np.arange(1, 41) * 1e-4)
+    assert white_part(readings, 0.5, 1.0).variance == pytest.approx(0.0, abs=1e-30)
+
+
+@pytest.mark.parametrize("readings", [[0.0, 0.0, 0.1], [0.0, 0.0, 0.1, float("inf"), 0.2]])
+def test_garbled_noise_readings_fail(readings):
+    with pytest.raises(BenchError, match="readings"):
+        white_part(readings, 0.5, 1.0)
+
+
+# tanh(0.5) / 0.5 at a step of one time constant
+def test_held_share_against_hand_value():
+    assert held_share(2e-9, 2e-9) == pytest.approx(0.924234, rel=1e-5)
+    assert held_share(2e-9, 2e-6) == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tau", [0.0, -1e-9, float("nan")])
+def test_unusable_time_constant_fails(tau):
+    with pytest.raises(BenchError, match="time constant"):
+        held_share(2e-9, tau)
+
+
+def test_white_part_just_past_the_floor():
+    check_floor(0.5 * 9e-12, 9e-12)
+    with pytest.raises(BenchError, match="did not reach"):
+        check_floor(0.4999 * 9e-12, 9e-12)
+
+
+@pytest.mark.parametrize("power", [float("nan"), float("inf")])
+def test_not_finite_white_part_fails(power):
+    with pytest.raises(BenchError, match="did not reach"):
+        check_floor(power, 9e-12)
+
+
+# ---------------------------------------------------------------------------
+# Densities and sources
+# ---------------------------------------------------------------------------
+
+def device(name):
+    return NoisyDevice(f"xdut.{name}", "sky130_fd_pr__nfet_01v8_lvt", ("a", "g", "b", "0"), "w=1 l=1")
+
+
+def spectra_of(whites, frequency):
+    spectra = {}
+    for index, white in enumerate(whites, 1):
+        base = f"onoise.m.xd{index}.msky130_fd_pr__nfet_01v8_lvt"
+        flicker = 1e-20 / frequency
+        spectra[base] = white + flicker
+        spectra[base + ".id"] = white
+        spectra[base + ".1overf"] = flicker
+    return spectra
+
+
+FREQUENCY = np.geomspace(1e3, 1e9, 121)
+
+
+def test_densities_keep_on_devices_and_drop_off_ones():
+    flat = np.full_like(FREQUENCY, 4e-24)
+    body = 1e-40 * (FREQUENCY / 1e3) ** 2
+    densities = device_densities(FREQUENCY, spectra_of([flat, body], FREQUENCY), [device("on"), device("off")])
+    assert densities == [pytest.approx(4e-24, rel=1e-12), 0.0]
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-24, float("nan")])
+def test_zero_or_not_finite_density_fails(value):
+    white = np.full_like(FREQUENCY, 4e-24)
+    white[10] = value
+    with pytest.raises((BenchError, NoiseError), match="zero, negative or not finite|do not add up"):
+        device_densities(FREQUENCY, spectra_of([white], FREQUENCY), [device("on")])
+
+
+def test_density_of_an_on_device_that_is_not_white_fails():
+    white = 4e-24 * (1 + FREQUENCY / 1e8)
+    with pytest.raises(NoiseError, match="spreads"):
+        device_densities(FREQUENCY, spectra_of([white], FREQUENCY), [device("on")])
+
+
+def test_missing_device_in_the_noise_output_fails():
+    flat = np.full_like(FREQUENCY, 4e-24)
+    with pytest.raises(NoiseError, match="no onoise vector"):
+        device_densities(FREQUENCY, spectra_of([flat], FREQUENCY), [device("one"), device("two")])
+
+
+def points(p1, p2):
+    return {"p1": {"g": p1}, "p2": {"g": p2}}
+
+
+@pytest.mark.parametrize("p1, p2", [(4e-24, 1e-24), (1e-24, 4e-24)])
+def test_gaps_take_the_lesser_phase(p1, p2):
+    found = sources([device("m")], {"p1": [p1], "p2": [p2]}, points(0.9, 0.9))
+    sigmas = found[0].sigmas
+    assert sigmas["gaps"] == min(sigmas["p1"], sigmas["p2"])
+    assert found[0].kind == "phases"
+    assert "v(win1)" in found[0].lines()[1]
+
+
+def test_steady_device_carries_one_ungated_source():
+    found = sources([device("m")], {"p1": [4e-24], "p2": [4.2e-24]}, points(0.9, 0.9))
+    line = found[0].lines()[1]
+    assert line.startswith("Gnoise")
+    assert float(line.split()[-1]) == pytest.approx(noise_bench.SCALE * found[0].sigmas["p2"], rel=1e-12)
+
+
+# An nMOS switch on in p1 turns its source on as its gate rises through
+# the middle, and a pMOS one on in p2 as its gate falls
+@pytest.mark.parametrize("on, gates, rising", [("p1", (2.6, 0.0), True), ("p2", (1.8, 0.0), False)])
+def test_switch_source_follows_its_own_gate(on, gates, rising):
+    densities = {"p1": [4e-24 if on == "p1" else 0.0], "p2": [4e-24 if on == "p2" else 0.0]}
+    found = sources([device("m")], densities, points(*gates))
+    line = found[0].lines()[1]
+    window = line.split("*", 2)[2]
+    middle = sum(gates) / 2
+
+    def level(gate):
+        return eval(window.replace("v(g)", repr(gate)), {"max": max, "min": min})
+
+    assert level(middle) == pytest.approx(0.5)
+    assert level(middle + 0.1) == (1.0 if rising else 0.0)
+    assert level(middle - 0.1) == (0.0 if rising else 1.0)
+
+
+def test_switch_whose_gate_does_not_swing_fails():
+    with pytest.raises(BenchError, match="gate moves only"):
+        sources([device("m")], {"p1": [4e-24], "p2": [0.0]}, points(0.9, 0.5))
+
+
+def test_device_off_in_both_phases_carries_no_source():
+    found = sources([device("on"), device("off")], {"p1": [4e-24, 0.0], "p2": [4e-24, 0.0]}, points(0.9, 0.9))
+    assert [source.device.path for source in found] == ["xdut.on"]
+
+
+def test_source_steps_miss_the_clock_grid():
+    line = Source(device("m"), {"p1": 1e-8, "p2": 0.0, "gaps": 0.0}, {"p1": 1.8, "p2": 0.0}).lines()[0]
+    step, skew = (float(word) for word in line.split("trrandom(2 ")[1].split()[:2])
+    edge = noise_bench.EDGE
+    assert (step / edge) == pytest.approx(round(step / edge), abs=1e-9)
+    assert (skew / edge) % 1 == pytest.approx(0.5, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Flicker part
+# ---------------------------------------------------------------------------
+
+SWEEP = np.geomspace(1.0, 1e9, 181)
+
+
+def one_over_f(coefficient, top=None):
+    density = coefficient / SWEEP
+    if top is not None:
+        density = density / (1 + (SWEEP / top) ** 2)
+    return density
+
+
+# K/f through 4 sin^2(pi f DELTA) below BW is 2 pi^2 DELTA^2 K BW^2 for
+# small angles, and each odd alias k of fs adds 8 BW K / (k fs)
+def test_flicker_power_against_hand_value():
+    coefficient = 1e-10
+    direct = 2 * math.pi ** 2 * DELTA ** 2 * coefficient * BW ** 2
+    folded = sum(8 * BW * coefficient / (k * FS) for k in range(1, int(1e9 // FS) + 1, 2))
+    power = flicker_power(SWEEP, one_over_f(coefficient), FS, BW, DELTA)
+    assert power == pytest.approx(direct + folded, rel=1e-3)
+
+
+# The OTA's flicker density is about 6e-11/f V^2/Hz at tt, within a loop
+# of some 10 MHz
+def test_flicker_a_hundred_times_raises_the_noise():
+    white = 6e-12
+    base = flicker_power(SWEEP, one_over_f(6e-11, 1e7), FS, BW, DELTA)
+    raised = flicker_power(SWEEP, one_over_f(6e-9, 1e7), FS, BW, DELTA)
+    assert raised == pytest.approx(100 * base, rel=1e-9)
+    assert math.sqrt(white + raised) > 2 * math.sqrt(white + base)
+
+
+def test_even_aliases_cancel_at_half_a_period():
+    density = np.where(np.isclose(SWEEP, 4e6, rtol=0.02), 1e-15, 1e-30)
+    assert flicker_power(SWEEP, density, FS, BW, DELTA) < 1e-20
+
+
+@pytest.mark.parametrize("break_it", ["negative", "nan", "short", "falling"])
+def test_garbled_flicker_spectrum_fails(break_it):
+    frequency, density = SWEEP.copy(), one_over_f(1e-12)
+    if break_it == "negative":
+        density[5] = -1e-20
+    elif break_it == "nan":
+        density[5] = float("nan")
+    elif break_it == "short":
+        frequency, density = frequency[:100], density[:100]
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(BenchError):
+        flicker_power(frequency, density, FS, BW, DELTA)
+
+
+def test_noise_output_without_flicker_generators_fails():
+    spectra = {"onoise.m.xota.msky130_fd_pr__nfet_01v8.id": np.ones(3)}
+    with pytest.raises(BenchError, match="no flicker generator"):
+        flicker_density(np.array([1.0, 2.0, 3.0]), spectra)
+
+
+def test_flicker_density_sums_every_device():
+    spectra = {"onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf":  np.array([1.0, 2.0]),
+               "onoise.m.xb.msky130_fd_pr__pfet_01v8.1overf":  np.array([3.0, 5.0]),
+               "onoise.m.xb.msky130_fd_pr__pfet_01v8.id":      np.array([7.0, 7.0]),
+               "onoise_total.m.xb.msky130_fd_pr__pfet_01v8.1overf": np.array([9.0])}
+    assert list(flicker_density(np.array([1.0, 2.0]), spectra)) == [4.0, 7.0]
+
+
+# ---------------------------------------------------------------------------
+# Netlist and design
+# ---------------------------------------------------------------------------
+
+def test_sources_cover_the_integrator_and_its_ota_only():
+    devices = noisy_devices(netlist_text())
+    paths = [found.path for found in devices]
+    assert len(paths) == 46
+    assert sum(path.startswith("xdut.xota.") for path in paths) == 16
+    assert not any(path.startswith(("xdut.xbfb.", "xdut.xbint.")) for path in paths)
+
+
+def test_nets_are_those_of_the_bench():
+    devices = {found.path: found for found in noisy_devices(netlist_text())}
+    assert devices["xdut.xota.xmin_p"].nets[1] == "xdut.sump"
+    assert devices["xdut.xmfbp"].nets[0] in ("outp", "xdut.sumn")
+
+
+def test_resistor_in_the_netlist_fails():
+    text = netlist_text().replace("\nxota\n", "\nrstray sump sumn 1k\nxota\n", 1)
+    with pytest.raises(BenchError, match="resistor"):
+        noisy_devices(text)
+
+
+def test_unknown_subcircuit_fails():
+    text = netlist_text().replace("+ ota1", "+ ota9", 1)
+    assert text != netlist_text()
+    with pytest.raises(BenchError, match="ota9"):
+        noisy_devices(text)
+
+
+def test_netlist_without_the_integrator_fails():
+    with pytest.raises(BenchError, match="integrator1"):
+        noisy_devices((ROOT / "build" / "netlist" / "ota1.spice").read_text())
+
+
+def test_design_names_the_record():
+    path = ROOT / "build" / "design" / "integrator1.toml"
+    with open(path, "rb") as stream:
+        predicted = tomllib.load(stream)["capacitors"]["noise_uv"] * 1e-6
+    assert read_design(path)["cycles"] == record_cycles(predicted, 8e-6, 47).cycles
+
+
+@pytest.mark.parametrize("text", ["", "format = 2\n[noise]\ncycles = 'many'\n"])
+def test_garbled_design_fails(tmp_path, text):
+    path = tmp_path / "integrator1.toml"
+    path.write_text(text)
+    with pytest.raises(BenchError, match="lacks or garbles|record"):
+        read_design(path)
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_design(tmp_path / "none.toml")
+
+
+def test_bench_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert noise_bench.main() == 1
+    assert "signoff set no" in capsys.readouterr().err
