@@ -498,7 +498,7 @@ The seven corners run with the seed 1 of `signoff`, so five of them draw the sam
 
 The sizer predicts 4.61 µV at tt, 4.12 µV of it white and a flicker share of 5 % of the power. The bench gives 4.33 µV over the 40 samples at tt, the root of their mean power, 3.68 µV of it white and 2.27 µV flicker. The sizer's white terms are 25 % high in power, and its flicker share is a fifth of the bench's 28 %, which the OTA's flicker corner near fs sets (design review, row B12). The two errors nearly cancel at tt.
 
-Probes of 2026-12-20 at tt over 300 cycles with seed 1 gave a white part of 3.61 µV with a source step of 2 ns and 3.45 µV with 1 ns, within the 8 % that 300 cycles scatter in power, so the step of 2 ns takes no more off than its held share.
+Probes of 2026-12-20 at tt over 300 cycles with seed 1 gave a white part of 3.61 µV with a source step of 2 ns, 3.45 µV with 1 ns and 3.69 µV with 0.5 ns, within the 8 % that 300 cycles scatter in power, so the step of 2 ns takes no more off than its held share. Those probes ran an earlier form of the bench, whose switch sources followed the clocks rather than their own gates and whose gain came from the run with sources. With the same seed the gates' timing raised the white part of 42 cycles from 2.63 to 2.72 µV.
 
 10.4 Record length
 ~~~~~~~~~~~~~~~~~~
@@ -541,4 +541,4 @@ The CPU time of one run of each integrator bench at tt on the schematic is liste
 
 ngspice 45 runs the kit's devices on two threads unless num_threads is set, and OMP_NUM_THREADS does not reach it. Every deck that the project runs now sets one thread, in its .spiceinit or its control block. The settle bench took 14.8 s of CPU and 8.2 s of wall time on two threads, so the second thread saved wall time on an idle machine and no CPU time.
 
-The `.ci/run` of 2026-12-20 at the commit that sized the noise sources took 16 min 7 s on this machine, with 44 min 28 s of CPU. Install and build took 151 s and `make test` 816 s. In it pytest took 5 min 44 s of wall time and 9 min 56 s of CPU, and `signoff run` 6 min 37 s of wall time and 30 min 24 s of CPU, of which the faults took 262 s of wall time. On 2 cores the whole of CI needs about 23 min, its CPU time halved, inside the 60 minutes of the plan.
+The `.ci/run` of 2026-12-20 at the commit that added the noise bench took 18 min 34 s on this machine, with 81 min 3 s of CPU. Install and build took 108 s and `make test` 1007 s. In it pytest took 5 min 18 s of wall time and 9 min 28 s of CPU, and `signoff run` 10 min 36 s of wall time and 66 min 35 s of CPU, of which the rows took 440 s of wall time and the faults 195 s. The 47 runs of the noise bench take about 46 min of that CPU time, at the 58.5 s of the table. On 2 cores the whole of CI needs about 41 min, its CPU time halved, inside the 60 minutes of the plan.
