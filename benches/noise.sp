@@ -42,11 +42,6 @@ Vp2b   p2b    0    pulse({vdd} 0 {high + gap} {edge} {edge} {high} {period})
 Vp2d   p2d    0    pulse(0 {vdd} {high + gap} {edge} {edge} {high + delay} {period})
 Vp2db  p2db   0    pulse({vdd} 0 {high + gap} {edge} {edge} {high + delay} {period})
 
-* Source windows, each phase's high time, and the gaps between them
-Bwin1  win1   0    v = v(p1)/{vdd}
-Bwin2  win2   0    v = v(p2)/{vdd}
-Bwing  wing   0    v = 1 - v(win1) - v(win2)
-
 * ---------------------------------------------------------------------------
 * Input and DAC levels, changed in the middle of p2
 * ---------------------------------------------------------------------------

@@ -71,10 +71,6 @@ SCALE  = 10.0
 # Cs, or the sources did not reach the circuit
 FLOOR_SHARE = 0.5
 
-# A device whose densities in the two phases lie within this ratio carries
-# one ungated source at the larger
-GATE_RATIO = 1.1
-
 # A switch's source turns on over GATE_RAMP of its gate around the midpoint
 # of its levels, which must lie GATE_SWING or more apart
 GATE_RAMP  = 0.1      # V
@@ -262,58 +258,48 @@ def device_densities(frequency, spectra, devices):
 # ---------------------------------------------------------------------------
 
 #
-# A device on in both phases at about the same density carries one steady
-# source. A switch, on in one phase only, carries its on-state source
-# while its own gate stands past the midpoint of its two levels, so the
-# source stops as the channel opens rather than with the clock; the
-# boosted lines open the critical switches about 1 ns after their phase
-# ends. Any other device follows the phase windows, with the lesser of its
-# two sources in the gaps.
+# A device on in both phases carries one steady source at the larger of its
+# two densities. The OTA's and the bias's devices keep the same density in
+# both, within 0.1 % at tt. A switch, on in one phase only, carries its
+# on-state source while its own gate stands past the midpoint of its two
+# levels, so the source stops as its channel opens rather than with the
+# clock. The boosted lines open the critical switches about 1 ns after their
+# phase ends.
 
 @dataclass(frozen=True)
 class Source:
     device:   NoisyDevice
-    sigmas:   dict     # A rms in p1, p2 and the gaps, before SCALE
+    sigmas:   dict     # A rms in p1 and p2, before SCALE
     gates:    dict     # V, the gate's level in p1 and p2
 
     @property
-    def kind(self):
-        p1, p2 = self.sigmas["p1"], self.sigmas["p2"]
-        if min(p1, p2) > 0 and max(p1, p2) <= GATE_RATIO * min(p1, p2):
-            return "steady"
-        if min(p1, p2) == 0:
-            return "switch"
-        return "phases"
+    def steady(self):
+        return min(self.sigmas.values()) > 0
 
     def lines(self):
         label, (d, g, s, _) = self.device.label, self.device.nets
         unit = f"Vnoise_{label} noise_{label} 0 dc 0 trrandom(2 {STEP!r} {SKEW!r} 1 0)"
-        p1, p2, gaps = (SCALE * self.sigmas[name] for name in ("p1", "p2", "gaps"))
-        if self.kind == "steady":
-            return [unit, f"Gnoise_{label} {d} {s} noise_{label} 0 {max(p1, p2)!r}"]
+        sigma = SCALE * max(self.sigmas.values())
+        if self.steady:
+            return [unit, f"Gnoise_{label} {d} {s} noise_{label} 0 {sigma!r}"]
 
-        if self.kind == "switch":
-            on, off = ("p1", "p2") if p1 > 0 else ("p2", "p1")
-            middle = (self.gates[on] + self.gates[off]) / 2
-            slope = math.copysign(1 / GATE_RAMP, self.gates[on] - self.gates[off])
-            window = f"max(0, min(1, 0.5 + {slope!r}*(v({g}) - {middle!r})))"
-            return [unit, f"Bnoise_{label} {d} {s} i = v(noise_{label})*{max(p1, p2)!r}*{window}"]
-
-        return [unit, f"Bnoise_{label} {d} {s} i = v(noise_{label})*({p1!r}*v(win1) + {p2!r}*v(win2) "
-                      f"+ {gaps!r}*v(wing))"]
+        on, off = ("p1", "p2") if self.sigmas["p1"] > 0 else ("p2", "p1")
+        middle = (self.gates[on] + self.gates[off]) / 2
+        slope = math.copysign(1 / GATE_RAMP, self.gates[on] - self.gates[off])
+        window = f"max(0, min(1, 0.5 + {slope!r}*(v({g}) - {middle!r})))"
+        return [unit, f"Bnoise_{label} {d} {s} i = v(noise_{label})*{sigma!r}*{window}"]
 
 
 def sources(devices, densities, points):
     found = []
     for index, device in enumerate(devices):
         sigmas = {phase: source_sigma(densities[phase][index], STEP) if densities[phase][index] else 0.0
-                  for phase in ("p1", "p2")}
+                  for phase in PHASE_POINTS}
         if max(sigmas.values()) == 0:
             continue
-        sigmas["gaps"] = min(sigmas.values())
-        gates = {phase: points[phase][device.nets[1]] for phase in ("p1", "p2")}
+        gates = {phase: points[phase][device.nets[1]] for phase in PHASE_POINTS}
         source = Source(device, sigmas, gates)
-        if source.kind == "switch" and abs(gates["p1"] - gates["p2"]) < GATE_SWING:
+        if not source.steady and abs(gates["p1"] - gates["p2"]) < GATE_SWING:
             raise BenchError(f"{device.path} is off in one phase, but its gate moves only "
                              f"{abs(gates['p1'] - gates['p2']):.3f} V between them")
         found.append(source)

@@ -426,7 +426,7 @@ The noise rows are judged by clamp_sizer/noise_bench.py, a script bench that `si
 
 The first run has no sources. It settles two cycles with no residue, reads every net of the integrator late in p1 and p2 of the second cycle, and measures the gain per cycle with one cycle of +100 mV and one of -100 mV. Each transistor of the integrator and its OTA is then set alone on DC sources at those voltages in a .noise run for each phase, and its drain current gives its Norton density at its outer terminals, the sum of its generators other than flicker. The boot1 cells carry no source, since they drive only the gates of the critical switches.
 
-Each device then carries a gaussian trrandom source of rms √(S / 2Δt) across its drain and source, scaled by 10, held for Δt = 2 ns. The source of a device on in both phases at densities within 10 % of each other is steady at the larger one. A switch, on in one phase only, carries its on-state source while its own gate stands past the midpoint of its two levels, so that the source stops when its channel opens. The boosted lines open the critical switches about 1 ns after their phase ends. A device whose density in a phase is below 1e-3 of the largest carries no source there, which leaves out the body network's noise of an off device, coupled through its junctions. The second run carries these sources with no residue for the record length of cycles after two cycles of warm-up.
+Each device then carries a gaussian trrandom source of rms √(S / 2Δt) across its drain and source, scaled by 10, held for Δt = 2 ns. A device on in both phases carries one steady source at the larger of its two densities, and the devices of the OTA and the bias keep the same density in both phases within 0.1 % at tt. A switch, on in one phase only, carries its on-state source while its own gate stands past the midpoint of its two levels, so that the source stops when its channel opens. The boosted lines open the critical switches about 1 ns after their phase ends. A device whose density in a phase is below 1e-3 of the largest carries no source there, which leaves out the body network's noise of an off device, coupled through its junctions. The second run carries these sources with no residue for the record length of cycles after two cycles of warm-up.
 
 Each cycle after the warm-up gives one sample, the change of the differential voltage on Cint read in the gap after p2, when its switch is open. The samples are divided by the measured gain and by the source scale, and their variance, with the mean removed, is the input-referred white noise of one cycle. It is divided by tanh(x)/x with x = Δt / 2τ, for the critical switch's on-resistance at ss_cold on Cs, τ = 3.8 ns, which the held samples would otherwise take off, and by the oversampling ratio of 1000 for the band. The scale of 10 keeps the noise 20 dB above the solver's tolerance. A probe of 2026-12-20 at tt over 100 cycles with every source at 1e-30 A spread the steps on Cint by 44 pV, against 570 µV with the scaled sources.
 

@@ -217,19 +217,12 @@ def points(p1, p2):
 
 
 @pytest.mark.parametrize("p1, p2", [(4e-24, 1e-24), (1e-24, 4e-24)])
-def test_gaps_take_the_lesser_phase(p1, p2):
+def test_device_on_in_both_phases_takes_the_larger(p1, p2):
     found = sources([device("m")], {"p1": [p1], "p2": [p2]}, points(0.9, 0.9))
-    sigmas = found[0].sigmas
-    assert sigmas["gaps"] == min(sigmas["p1"], sigmas["p2"])
-    assert found[0].kind == "phases"
-    assert "v(win1)" in found[0].lines()[1]
-
-
-def test_steady_device_carries_one_ungated_source():
-    found = sources([device("m")], {"p1": [4e-24], "p2": [4.2e-24]}, points(0.9, 0.9))
     line = found[0].lines()[1]
     assert line.startswith("Gnoise")
-    assert float(line.split()[-1]) == pytest.approx(noise_bench.SCALE * found[0].sigmas["p2"], rel=1e-12)
+    expected = noise_bench.SCALE * math.sqrt(4e-24 / (2 * noise_bench.STEP))
+    assert float(line.split()[-1]) == pytest.approx(expected, rel=1e-12)
 
 
 # An nMOS switch on in p1 turns its source on as its gate rises through
@@ -261,7 +254,7 @@ def test_device_off_in_both_phases_carries_no_source():
 
 
 def test_source_steps_miss_the_clock_grid():
-    line = Source(device("m"), {"p1": 1e-8, "p2": 0.0, "gaps": 0.0}, {"p1": 1.8, "p2": 0.0}).lines()[0]
+    line = Source(device("m"), {"p1": 1e-8, "p2": 0.0}, {"p1": 1.8, "p2": 0.0}).lines()[0]
     step, skew = (float(word) for word in line.split("trrandom(2 ")[1].split()[:2])
     edge = noise_bench.EDGE
     assert (step / edge) == pytest.approx(round(step / edge), abs=1e-9)
