@@ -256,7 +256,6 @@ def device_densities(frequency, spectra, devices):
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
-
 #
 # A device on in both phases carries one steady source at the larger of its
 # two densities. The OTA's and the bias's devices keep the same density in
