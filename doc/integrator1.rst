@@ -129,7 +129,7 @@ The offset bench loads the outputs with the next stage's input gates on p2d and 
 
 Both benches start the CMFB and the floating plates at their settled charges with .ic lines, with the cmfb node at vbref from an operating point that the control block runs first, and with the boosters' lines low, which the operating point turns into precharged boosters. In a run of the settle bench of 2026-12-20 at ss_hot without these lines, the cmfb node started near ground, the CMFB took six cycles to settle, and the outputs swung to the rails and left a state of 58 mV.
 
-The noise bench adds each device's flicker noise to vn_uv. The flicker density comes from .noise at each phase's operating point, is shaped and folded by the CDS sampling, and is integrated to the 1 kHz band. The transient sources built with trrandom carry the white part only, because trrandom cannot make a 1/f spectrum. The addition is tested on a case where flicker noise dominates.
+The noise bench of section 10.2 adds the OTA's flicker noise to vn_uv. The flicker density comes from .noise of the OTA at p1's operating point, the sum of its devices' flicker generators, is shaped by the CDS difference and folded at the sampling rate, and is integrated to the 1 kHz band. The transient sources built with trrandom carry the white part only, because trrandom cannot make a 1/f spectrum. The addition is tested on a case where the flicker density is a hundred times higher.
 
 The vamodel bench prints settle_diff_pct as 100 ``|e_model - e_extracted| / |e_extracted|``. Each e is the settling error at 200 ns relative to that circuit's own settled step, so a model that settles too fast or too slowly fails by the ratio of its error to the circuit's.
 
