@@ -541,4 +541,4 @@ The CPU time of one run of each integrator bench at tt on the schematic is liste
 
 ngspice 45 runs the kit's devices on two threads unless num_threads is set, and OMP_NUM_THREADS does not reach it. Every deck that the project runs now sets one thread, in its .spiceinit or its control block. The settle bench took 14.8 s of CPU and 8.2 s of wall time on two threads, so the second thread saved wall time on an idle machine and no CPU time.
 
-The `.ci/run` of 2026-12-20 at the commit that added the noise bench took 18 min 34 s on this machine, with 81 min 3 s of CPU. Install and build took 108 s and `make test` 1007 s. In it pytest took 5 min 18 s of wall time and 9 min 28 s of CPU, and `signoff run` 10 min 36 s of wall time and 66 min 35 s of CPU, of which the rows took 440 s of wall time and the faults 195 s. The 47 runs of the noise bench take about 46 min of that CPU time, at the 58.5 s of the table. On 2 cores the whole of CI needs about 41 min, its CPU time halved, inside the 60 minutes of the plan.
+The `.ci/run` of 2026-12-21 at the commit that described the noise bench in section 5 took 20 min 7 s on this machine, with 89 min 14 s of CPU. Install and build took 103 s and `make test` 1104 s. In it pytest took 5 min 23 s of wall time and 9 min 27 s of CPU, and `signoff run` 12 min 5 s of wall time and 76 min 30 s of CPU, of which the rows took 496 s of wall time and the faults 228 s. The 47 runs of the noise bench take about 46 min of that CPU time, at the 58.5 s of the table. The `.ci/run` of 2026-12-20 at the commit that added the noise bench, with the same benches, took 18 min 34 s with 81 min 3 s of CPU, so the CPU time of a whole run varies by about 10 % on this machine. On 2 cores the whole of CI needs about 45 min, its CPU time halved, inside the 60 minutes of the plan.
