@@ -541,4 +541,4 @@ The CPU time of one run of each integrator bench at tt on the schematic is liste
 
 ngspice 45 runs the kit's devices on two threads unless num_threads is set, and OMP_NUM_THREADS does not reach it. Every deck that the project runs now sets one thread, in its .spiceinit or its control block. The settle bench took 14.8 s of CPU and 8.2 s of wall time on two threads, so the second thread saved wall time on an idle machine and no CPU time.
 
-The `.ci/run` of 2026-12-21 at the commit that gave this section the run before it took 22 min 36 s on this machine, with 99 min 38 s of CPU. Install and build took 157 s and `make test` 1199 s. In it pytest took 5 min 55 s of wall time and 11 min 8 s of CPU, and `signoff run` 12 min 56 s of wall time and 84 min 1 s of CPU. The 47 runs of the noise bench take about 46 min of CPU at the 58.5 s of the table, measured alone. Three earlier runs of 2026-12-20 and 2026-12-21 with the same benches took 18 min 34 s, 20 min 29 s and 20 min 7 s, with 81, 90 and 89 min of CPU, so the CPU time of a whole run spreads by a fifth on this machine, where many ngspice runs share its cores. On 2 cores the whole of CI needs 41 to 50 min, its CPU time halved, inside the 60 minutes of the plan.
+The last `.ci/run` of 2026-12-21, at the commit before the one that wrote this paragraph, took 22 min 36 s on this machine, with 99 min 38 s of CPU. Install and build took 157 s and `make test` 1199 s. In it pytest took 5 min 55 s of wall time and 11 min 8 s of CPU, and `signoff run` 12 min 56 s of wall time and 84 min 1 s of CPU. The 47 runs of the noise bench take about 46 min of CPU at the 58.5 s of the table, measured alone. Three earlier runs of 2026-12-20 and 2026-12-21 with the same benches took 18 min 34 s, 20 min 29 s and 20 min 7 s, with 81, 90 and 89 min of CPU, so the CPU time of a whole run spreads by a fifth on this machine, where many ngspice runs share its cores. On 2 cores the whole of CI needs 41 to 50 min, its CPU time halved, inside the 60 minutes of the plan.
