@@ -15,6 +15,7 @@ from scipy.constants import k as BOLTZMANN
 
 from clamp_sizer.checks.booster import Device as KitDevice
 from clamp_sizer.checks.booster import Instance, element, instance_words, read_cell
+from clamp_sizer.checks.stress import net_of
 from clamp_sizer.integrator import BOOSTER_PORTS, OTA_PORTS, PORTS
 from clamp_sizer.noise import (FLICKER, NoiseError, check_log, device_vectors, read_raw, source_sigma,
                                split_generators, swept_band, white_density)
@@ -105,12 +106,6 @@ class NoisyDevice:
     @property
     def label(self):
         return self.path.replace(".", "_")
-
-
-def net_of(node, scope, outside):
-    if node in ("0", "gnd"):
-        return "0"
-    return outside.get(node, f"{scope}.{node}")
 
 
 # Kit transistors of integrator1 and its OTA. boot1 drives only the

@@ -280,7 +280,7 @@ The findings below came from the integrator1 schematic, its settle and offset be
      - Row B4 on the integrator. With the integrator in overload, the Cint switch's gate stands 2.10 to 2.77 V above Cint's left plate on p2's rise at every corner, the CDS switch passes the limit at every corner, and the input and DAC gates pass it at ss_hot, ff_cold, ff_hot and fs. The per-side boosters gave 2.02 to 2.38 V on the Cint switch, so neither form holds the overload.
      - serious
      - open: the boost must be limited in overload, or the integrator's swing clamped so that its plates stay within one limit of the boosted line.
-     - pytest test_stress, a listed miss at tt; `make stress`
+     - pytest test_stress::test_overload_case_passes, a listed miss at each of the seven corners; `make stress`
    * - B11
      - The sizer's settling model is pessimistic. It predicts 0.0254 % at ss_hot for the OTA of 22 tail units, where the settle bench gives 0.000089 %, and 0.4476 % with the tail halved, where the bench gives 0.00080 %. The OTA then carries more current than the settling row needs, and the fault halved_tail_current is not caught. The model adds the switches' R·Cs to the OTA's time constant and takes 80 % of the window for linear settling, and the circuit does better on both counts.
      - moderate

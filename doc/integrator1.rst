@@ -437,7 +437,7 @@ The bench prints white_uv and flicker_uv beside vn_uv, and switch_ktc_uv, the kT
 10.3 Figures on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of the noise bench at each corner are listed below. They come from the `signoff sim signoff/integrator1.toml noise --schematic` of 2026-12-20 on the netlists of the sizing run, with the record of 42 cycles, and the same runs are those of `signoff run`.
+The figures of the noise bench at each corner are listed below. They come from the `signoff sim signoff/integrator1.toml noise --schematic` of 2026-12-20 on the netlists of the sizing run, with the record of 42 cycles, and the same runs are those of `signoff run`. The sizer's total at each corner is its noise equations of section 6 on the design file of the sizing run, with the OTA's noise excess of each corner, evaluated on 2026-12-20 by budgets.noise_corners.
 
 .. list-table::
    :header-rows: 1
