@@ -6,7 +6,7 @@ boot1 datasheet
 
 boot1 lifts the gate line of the critical switches of one phase of integrator1 about one supply above vcm while the phase is high, so that the switches' gate-to-source voltage is nearly VDD at every corner. integrator1 holds one boot1 a phase, two in all. The boot1 of the CDS switches takes p1 as clk and p1b, the exact complement of p1, as clkb. The boot1 of the Cint switches takes p2 and p2b. Both lift their gate lines from vcm, which is tied to their track port, and each line drives the critical switches of both sides, so the two sides see the same gate edge.
 
-This form replaces one boot1 for each critical switch, referred to the switch's own summing node and clocked with the other phase on clkb. The per-side boosters left integrator1 a residual offset of 367 µV at 3σ over the Monte Carlo, against the limit of 50 µV (design review, row B9). The shared boosters left 47.84 µV in the `signoff run signoff/integrator1.toml` of 2026-12-20 on the shared boosters.
+This form replaces one boot1 for each critical switch, referred to the switch's own summing node and clocked with the other phase on clkb. The per-side boosters left integrator1 a residual offset of 367 µV at 3σ over the Monte Carlo, against the limit of 50 µV (design review, row B9). The shared boosters left 47.84 µV in the `signoff run signoff/integrator1.toml` of 2026-12-20 on the shared boosters, a low draw, and the offset_mc row is still missed on the schematic.
 
 The cell holds a bootstrap capacitor Cb between its top plate top and its bottom plate bot. While clk is high, mnpg takes the gate pg of the pass device mpass down to bot, mpass joins top to the gate line, and mtrk lifts bot to track. The line then rides Cb's charge above track. clk falls as clkb rises. mpg lifts pg to vdd, which turns mpass off and mlow on, and mlow joins the line to bot while mbot grounds bot. The line follows bot to vss, so the switches open, and mpre returns top to vdd. When clk rises again, mbot turns off as clkb falls.
 

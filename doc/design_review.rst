@@ -26,7 +26,7 @@ The serious findings of the first review are listed below.
      - The offset budget leaves out the charge-injection mismatch of the CDS feedback switch and the Cint switch, which open on nodes holding integrated charge. A minimum lvt gate into 2.1 pF gives about 138 µV at 3σ on a 0.69 pF Cs, against 50 µV.
      - serious
      - The offset budget adds that mismatch for two switches per side to (Voff/A)², with 80 % of the offset power for injection. With the boosted switches of row P4 it sets Cs at 9 units (1.854 pF) per side in the sizing run of the integrator datasheet, section 4.
-     - pytest test_switches, whose charge σ of two switches is held against a 30-seed tt_mm run, and test_budgets for the injection term and the Cs count against hand values; the item offset_mc/schematic of `signoff run`, met with -47.84 µV at 3σ (integrator datasheet, section 8); open: the row on the extracted layout
+     - pytest test_switches, whose charge σ of two switches is held against a 30-seed tt_mm run, and test_budgets for the injection term and the Cs count against hand values; the item offset_mc/schematic of `signoff run`, missed on the schematic; the 40 sign-off samples read -47.84 µV at 3σ on a low draw (integrator datasheet, section 8); open: the row on the extracted layout
    * - R2
      - Noise sized at nominal capacitance misses 8 µV at ff_hot with low MiM, and the OTA's sampled white noise does not fall with gm.
      - serious
