@@ -462,7 +462,7 @@ The settle and offset figures at each corner are listed below. The settled step 
 
 The settling error is met with a wide margin at every corner, and over the 40 samples its largest value is 0.000089 %. A figure of 0 or 0.000089 % means that the output at 200 ns equals the settled output within the solver's tolerance of about 0.1 µV, and step_mv beside it shows that the step reached the outputs. The sizer predicts 0.0254 % at ss_hot, with 80 % of the window for linear settling and the switches' R·Cs added to the OTA's time constant. The circuit settles faster than that model (design review, row B11).
 
-The residual offset is met at every corner without mismatch, within 0.11 µV. Over the 40 samples of offset_mc it is -0.93 µV on average with a σ of 15.68 µV, so its 3σ bounds are -47.96 µV and 46.09 µV against the 50 µV of the row, a low draw that other seed sets of the same bench do not repeat, so the row is missed on the schematic. The run of 2026-12-20 with the ten-cycle offset bench gave -47.84 µV and 45.98 µV. The sizer's offset model gives 41.10 µV at 3σ. The probes of the design review, row B9, give 37.8 µV for the same switches with an ideal gate edge, so the rest comes from the boosters' turn-off, which the model leaves out.
+The residual offset is met at every corner without mismatch, within 0.11 µV. Over the 40 samples of offset_mc it is -0.93 µV on average with a σ of 15.68 µV, so its 3σ bounds are -47.96 µV and 46.09 µV against the 50 µV of the row, a low draw that other seed sets of the same bench do not repeat, so the row is missed on the schematic. The run of 2026-12-20 with the ten-cycle offset bench gave -47.84 µV and 45.98 µV, and the eight-core `.ci/run` of 2026-12-21 after the vbref branch was cut to 2 µA gave -48.18 µV and 46.36 µV. The sizer's offset model gives 41.10 µV at 3σ. The probes of the design review, row B9, give 37.8 µV for the same switches with an ideal gate edge, so the rest comes from the boosters' turn-off, which the model leaves out.
 
 The runs `signoff sim signoff/integrator1.toml settle --schematic --samples 0 -j 2` and the same for offset, of 2026-12-21, were made before and after the vbref branch was cut to 2 µA, the settle runs after with the sampling figure of section 5. Their figures at each corner are listed below, with the mean current from vdd over cycles 2 to 6 of the offset bench, Ibias included, which ngspice runs of the same offset decks with a control block that reads it gave.
 
